@@ -1,0 +1,103 @@
+# ----------------------------------------------------------------------
+# Makefile
+# Build, simulation and test targets of cielinkrx
+# ----------------------------------------------------------------------
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/cielinkrx.toml
+CORNER  ?= tt
+TEMP    ?= 27
+SEED    ?= 1
+
+BUILD   := build
+TABLES  := $(BUILD)/tables
+RTL_OUT := $(BUILD)/rtl
+
+.PHONY: all tables size rtl stimulus sim cal unit signoff test tools clean
+
+all: $(BUILD)/size/sizes.spice rtl $(BUILD)/stimulus/prbs7.spice
+
+# ----------------------------------------------------------------------
+# Tool check
+# ----------------------------------------------------------------------
+
+tools:
+	@for tool in ngspice iverilog $(SIGNOFF) $(PYTHON); do \
+	  command -v $$tool >/dev/null 2>&1 || { echo "error: $$tool is not on PATH" >&2; exit 1; }; \
+	done
+
+# ----------------------------------------------------------------------
+# Sizing
+# ----------------------------------------------------------------------
+
+tables: tools
+	$(PYTHON) -m sizing.tables --out $(TABLES)
+
+$(TABLES)/nfet_01v8.csv:
+	$(MAKE) tables
+
+size: $(TABLES)/nfet_01v8.csv
+	$(PYTHON) -m sizing.size --tables $(TABLES) --out spice/sizes.spice
+
+# Fresh copy that sign-off compares with the committed file
+$(BUILD)/size/sizes.spice: $(TABLES)/nfet_01v8.csv sizing/size.py
+	mkdir -p $(dir $@)
+	$(PYTHON) -m sizing.size --tables $(TABLES) --out $@
+
+# ----------------------------------------------------------------------
+# Logic and stimulus
+# ----------------------------------------------------------------------
+
+rtl: tools
+	mkdir -p $(RTL_OUT)
+	iverilog -g2012 -Wall -s cal_sar_cosim -o $(RTL_OUT)/cal_sar.vvp rtl/cal_sar.sv bench/cal_sar_cosim.sv
+
+stimulus:
+	$(PYTHON) -m measure.prbs bench/prbs7.spice
+
+$(BUILD)/stimulus/prbs7.spice: measure/prbs.py
+	mkdir -p $(dir $@)
+	$(PYTHON) -m measure.prbs $@
+
+# ----------------------------------------------------------------------
+# Simulation
+# ----------------------------------------------------------------------
+
+sim: all
+	$(PYTHON) -m measure.run sim --corner $(CORNER) --temp $(TEMP)
+
+cal: all
+	$(PYTHON) -m measure.run cal --seed $(SEED)
+
+# ----------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@mkdir -p $(BUILD)/logs
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config > $(BUILD)/logs/signoff_$$name.log 2>&1; status=$$?; \
+	  cat $(BUILD)/logs/signoff_$$name.log; \
+	  $(PYTHON) -m measure.cputime $(BUILD)/signoff/$$name || exit 1; \
+	  verdict=$$(tail -n 1 $(BUILD)/logs/signoff_$$name.log); \
+	  case "$$verdict" in "SIGNOFF PASS"|"SIGNOFF OPEN") ;; \
+	    *) echo "error: $$config ended with '$$verdict' (exit $$status)" >&2; exit 1 ;; esac; \
+	done
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+test: tools
+	$(MAKE) tables
+	$(MAKE) all
+	$(MAKE) unit
+	$(MAKE) signoff
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,28 @@
+* prbs: search, then 254 bits of PRBS7 at 250 Mb/s
+* ----------------------------------------------------------------------
+* prbs.spice
+* Whole receiver on data after calibration
+* ----------------------------------------------------------------------
+
+.include ../spice/cielinkrx.spice
+.include fixture.spice
+.include clock.spice
+
+.param reset_release = 100n
+.param enable_rise   = 200n
+.include logic.spice
+.include prbs7.spice
+
+vdd      VDD  0 {vdd}
+
+xdut VDD 0 INP INN IREF CLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CMP OUTP OUTN
++ cielinkrx
+
+.control
+set num_threads=1
+set filetype=binary
+save OUTP OUTN CAL_DONE vdd#branch
+tran 0.1n 1.84u 0 0.2n
+write prbs.raw OUTP OUTN CAL_DONE vdd#branch
+.endc
+.end

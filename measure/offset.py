@@ -1,0 +1,70 @@
+# ----------------------------------------------------------------------
+# measure/offset.py
+# Offset from a ramp of added input current
+# ----------------------------------------------------------------------
+
+import numpy as np
+
+from .ac import MeasureError
+
+UNIT_STEP = 0.625e-6
+
+
+def crossing_time(time, values, begin, end):
+    """Time of the first rise of values through zero between begin and end."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.size != values.size or time.size < 2:
+        raise MeasureError("time and values must match")
+    if begin < time[0] or end > time[-1]:
+        raise MeasureError("record does not cover the ramp")
+    window = (time >= begin) & (time <= end)
+    t = time[window]
+    v = values[window]
+    if v[0] >= 0:
+        raise MeasureError("output is already positive where the ramp starts")
+    rising = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    if rising.size == 0:
+        raise MeasureError("output never crosses zero during the ramp")
+    k = rising[0]
+    return float(t[k] + (t[k + 1] - t[k]) * (-v[k]) / (v[k + 1] - v[k]))
+
+
+def ramp_current(at, begin, end, first, last):
+    return first + (last - first) * (at - begin) / (end - begin)
+
+
+def residual(time, values, begin, end, first, last):
+    """Signed added current at which the output crosses zero."""
+    at = crossing_time(time, values, begin, end)
+    return ramp_current(at, begin, end, first, last)
+
+
+def offset_before(code, added):
+    """Input-referred offset at mid code, from the end code and the residual.
+
+    Code k sinks (k - 64) steps more from INP than from INN, and the added
+    current that nulls the output is what the code left uncancelled.
+    """
+    if not 0 <= code <= 127:
+        raise MeasureError(f"code {code} is out of range")
+    return (code - 64) * UNIT_STEP - added
+
+
+def code_from_levels(levels, threshold):
+    code = 0
+    for bit, level in enumerate(levels):
+        code |= (1 if level > threshold else 0) << bit
+    return code
+
+
+def first_rise(time, values, threshold, after=0.0):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    above = (values > threshold) & (time >= after)
+    hits = np.nonzero(above[1:] & ~above[:-1])[0]
+    if hits.size == 0:
+        raise MeasureError("signal never rises through its threshold")
+    k = hits[0]
+    return float(time[k] + (time[k + 1] - time[k])
+                 * (threshold - values[k]) / (values[k + 1] - values[k]))

@@ -1,0 +1,110 @@
+# ----------------------------------------------------------------------
+# measure/run.py
+# One corner or one calibration sample by hand
+# ----------------------------------------------------------------------
+
+import argparse
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from . import eye, prbs
+from .raw import find_plot, read_raw
+
+CONFIG = "signoff/cielinkrx.toml"
+
+# process and temperature of each corner of the specification
+CORNERS = {
+    ("tt", 27):   "tt",
+    ("ss", 105):  "ss_hot",
+    ("ss", -40):  "ss_cold",
+    ("ff", -40):  "ff_cold",
+}
+
+
+def corner_name(process, temp):
+    key = (process, int(round(temp)))
+    if key not in CORNERS:
+        known = ", ".join(f"CORNER={p} TEMP={t}" for p, t in CORNERS)
+        raise SystemExit(f"error: no corner {process} at {temp:g} C; "
+                         f"the corners are {known}")
+    return CORNERS[key]
+
+
+def signoff(*words):
+    if shutil.which("signoff") is None:
+        raise SystemExit("error: signoff is not on PATH")
+    command = ["signoff", "sim", CONFIG, *words]
+    print(" ".join(command), flush=True)
+    result = subprocess.run(command)
+    if result.returncode != 0:
+        raise SystemExit(f"error: signoff sim ended with {result.returncode}")
+
+
+def eye_plot(raw, png, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    record = find_plot(read_raw(raw), "Transient")
+    time = record.scale.real
+    output = (record["outp"] - record["outn"]).real
+    bits = prbs.prbs7(prbs.BITS)
+    result = eye.eye(time, output, bits, prbs.START, prbs.PERIOD,
+                     3 * prbs.PERIOD)
+    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
+    span = 2 * prbs.PERIOD
+    first = prbs.START + result.phase - prbs.PERIOD
+    for k in range(prbs.BITS - 1):
+        begin = first + k * prbs.PERIOD
+        pick = (time >= begin) & (time <= begin + span)
+        axes.plot((time[pick] - begin) * 1e9, output[pick] * 1e3,
+                  color="tab:blue", linewidth=0.4, alpha=0.5)
+    axes.axvline(prbs.PERIOD * 1e9, color="grey", linewidth=0.6)
+    axes.set_xlabel("time in two bits (ns)")
+    axes.set_ylabel("OUTP - OUTN (mV)")
+    axes.set_title(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(png)
+    plt.close(figure)
+    return result
+
+
+def sim(args):
+    name = corner_name(args.corner, args.temp)
+    out = Path("build/sim") / name
+    signoff("cal", "prbs", "--corner", name, "--samples", "0",
+            "--out", str(out))
+    raws = sorted(out.glob("spec/prbs/**/prbs.raw"))
+    if not raws:
+        raise SystemExit(f"error: no prbs.raw under {out}")
+    png = out / f"eye_{name}.png"
+    result = eye_plot(raws[0], png, f"prbs, {name}, schematic")
+    print(f"eye_mv = {result.height * 1e3:.4g}")
+    print(f"errors = {result.errors}")
+    print(f"eye plot: {png}")
+
+
+def cal(args):
+    if args.seed < 1:
+        raise SystemExit("error: SEED must be a whole number from 1")
+    out = Path("build/cal") / f"seed{args.seed}"
+    signoff("cal", "--corner", "tt", "--samples", "1", "--seed",
+            str(args.seed), "--out", str(out))
+
+
+def main():
+    parser = argparse.ArgumentParser(description="receiver runs by hand")
+    commands = parser.add_subparsers(dest="command", required=True)
+    one = commands.add_parser("sim")
+    one.add_argument("--corner", default="tt")
+    one.add_argument("--temp", type=float, default=27)
+    sample = commands.add_parser("cal")
+    sample.add_argument("--seed", type=int, default=1)
+    args = parser.parse_args()
+    {"sim": sim, "cal": cal}[args.command](args)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
