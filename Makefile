@@ -85,7 +85,7 @@ signoff: all
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config > $(BUILD)/logs/signoff_$$name.log 2>&1; status=$$?; \
 	  cat $(BUILD)/logs/signoff_$$name.log; \
-	  $(PYTHON) -m measure.cputime $(BUILD)/signoff/$$name || exit 1; \
+	  $(PYTHON) -m measure.runtime $(BUILD)/signoff/$$name || exit 1; \
 	  verdict=$$(tail -n 1 $(BUILD)/logs/signoff_$$name.log); \
 	  case "$$verdict" in "SIGNOFF PASS"|"SIGNOFF OPEN") ;; \
 	    *) echo "error: $$config ended with '$$verdict' (exit $$status)" >&2; exit 1 ;; esac; \

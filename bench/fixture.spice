@@ -4,7 +4,6 @@
 * ----------------------------------------------------------------------
 
 .param photocurrent = 20u
-.param imbalance_ua = 0
 
 * ----------------------------------------------------------------------
 * Photodiodes

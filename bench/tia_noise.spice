@@ -5,6 +5,8 @@
 * ----------------------------------------------------------------------
 
 .include ../spice/cielinkrx.spice
+
+.param imbalance_ua = 0
 .include fixture.spice
 .include code.spice
 

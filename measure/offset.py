@@ -40,6 +40,27 @@ def residual(time, values, begin, end, first, last):
     return ramp_current(at, begin, end, first, last)
 
 
+def residual_or_bound(time, values, added, begin, end):
+    """Added current at the zero crossing, or the ramp end it lies beyond.
+
+    Returns the signed current and whether the output stayed on one side
+    of zero over the whole ramp, in which case the residual is at least the
+    ramp's reach and the value is that bound.
+    """
+    time = np.asarray(time, dtype=float)
+    window = (time >= begin) & (time <= end)
+    if begin < time[0] or end > time[-1] or window.sum() < 2:
+        raise MeasureError("record does not cover the ramp")
+    inside = np.asarray(values, dtype=float)[window]
+    ramp = np.asarray(added, dtype=float)[window]
+    if np.all(inside < 0):
+        return float(ramp.max()), True
+    if np.all(inside >= 0):
+        return float(ramp.min()), True
+    at = crossing_time(time, values, begin, end)
+    return float(np.interp(at, time, added)), False
+
+
 def offset_before(code, added):
     """Input-referred offset at mid code, from the end code and the residual.
 

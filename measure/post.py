@@ -118,10 +118,10 @@ def cal(folder):
               for bit in range(7)]
     code = offset.code_from_levels(levels, half)
     output = (record["outp"] - record["outn"]).real
-    at = offset.crossing_time(time, output, begin, end)
-    residual = float(np.interp(at, time, added))
+    residual, beyond = offset.residual_or_bound(time, output, added, begin, end)
     show("code", code)
     show("residual_ua", abs(residual) * 1e6)
+    show("residual_beyond_ramp", int(beyond))
     show("precal_ua", abs(offset.offset_before(code, residual)) * 1e6)
     show("cal_range", int(np.interp(begin, time, record["cal_range"].real) > half))
 

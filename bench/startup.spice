@@ -1,0 +1,24 @@
+* startup: search 1 us after a supply ramp, then the residual offset
+* ----------------------------------------------------------------------
+* startup.spice
+* Calibration at the earliest allowed enable after power-up
+* ----------------------------------------------------------------------
+
+.include ../spice/cielinkrx.spice
+
+* The supply is in range at 1 us, RST_N rises at 1.9 us and CAL_EN at
+* 2.0 us, the earliest that the datasheet allows.
+.param begin = 1.8u
+.param imbalance_ua = 8
+.include calibration.spice
+
+vdd      VDD  0 pwl(0 0 1u {vdd})
+
+.control
+set num_threads=1
+set filetype=binary
+save OUTP OUTN CAL_EN CAL_DONE CAL_RANGE CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 vaddp#branch vaddn#branch
+tran 0.1n 3.62u 0 0.5n
+write cal.raw OUTP OUTN CAL_EN CAL_DONE CAL_RANGE CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 vaddp#branch vaddn#branch
+.endc
+.end
