@@ -10,6 +10,9 @@ CORNER  ?= tt
 TEMP    ?= 27
 SEED    ?= 1
 
+# TEMP would reach the tools as their temporary folder.
+unexport CORNER TEMP SEED
+
 BUILD   := build
 TABLES  := $(BUILD)/tables
 RTL_OUT := $(BUILD)/rtl

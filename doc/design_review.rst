@@ -20,6 +20,7 @@ bench is not built yet says so.
 =======
 
 The table lists each failing case, its severity, the fix and its coverage.
+Cases S1 and S2 came from a second reading of the plan and the specification.
 
 .. list-table::
    :header-rows: 1
@@ -84,3 +85,21 @@ The table lists each failing case, its severity, the fix and its coverage.
        1.25 uA against 2 uA.
      - cal residual_ua over the 10-seed mismatch run, both signs. The
        comparator offset of each seed is not reported yet.
+   * - S1
+     - A search run while the link idles or carries data cancels the light
+       difference as if it were offset. An idle level of +10 uA is nulled
+       near code 80, after which every one is undecided.
+     - medium
+     - The datasheet requires both photodiodes at their mean photocurrent,
+       with no data or idle level, from CAL_EN until CAL_DONE.
+     - cal and prbs search with mean light only. The rule is stated in the
+       datasheet's operation section.
+   * - S2
+     - Nothing tied CAL_EN to the supply, so a search started as the supply
+       came up could make its decisions while the blocks were still settling
+       and hold a wrong code.
+     - medium
+     - CAL_EN may rise no earlier than 1 us after VDD is in range with IREF
+       present.
+     - startup bench at every corner, with its own row
+       startup_residual_offset (at most 2 uA).

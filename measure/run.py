@@ -56,7 +56,7 @@ def eye_plot(raw, png, title):
     figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
     span = 2 * prbs.PERIOD
     first = prbs.START + result.phase - prbs.PERIOD
-    for k in range(prbs.BITS - 1):
+    for k in range(1, prbs.BITS - 1):
         begin = first + k * prbs.PERIOD
         pick = (time >= begin) & (time <= begin + span)
         axes.plot((time[pick] - begin) * 1e9, output[pick] * 1e3,
@@ -80,7 +80,7 @@ def sim(args):
     if not raws:
         raise SystemExit(f"error: no prbs.raw under {out}")
     png = out / f"eye_{name}.png"
-    result = eye_plot(raws[0], png, f"prbs, {name}, schematic")
+    result = eye_plot(raws[0], png, f"make sim, {name}, schematic")
     print(f"eye_mv = {result.height * 1e3:.4g}")
     print(f"errors = {result.errors}")
     print(f"eye plot: {png}")
@@ -89,9 +89,21 @@ def sim(args):
 def cal(args):
     if args.seed < 1:
         raise SystemExit("error: SEED must be a whole number from 1")
+
+    # Sample k of the mismatch run has seed k, and signoff runs at least two.
     out = Path("build/cal") / f"seed{args.seed}"
-    signoff("cal", "--corner", "tt", "--samples", "1", "--seed",
-            str(args.seed), "--out", str(out))
+    signoff("cal", "--corner", "tt", "--samples", str(max(2, args.seed)),
+            "--out", str(out))
+    runs = sorted(out.glob(f"spec/cal/tt_imbalance_ua_*_sample_{args.seed}"))
+    if len(runs) != 2:
+        raise SystemExit(f"error: expected two runs of sample {args.seed} "
+                         f"under {out}, found {len(runs)}")
+    for folder in runs:
+        print(f"== {folder.name}", flush=True)
+        result = subprocess.run([sys.executable, "-m", "measure.post", "cal",
+                                 "--folder", str(folder)])
+        if result.returncode != 0:
+            raise SystemExit("error: the cal figures could not be measured")
 
 
 def main():

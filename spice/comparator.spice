@@ -181,11 +181,11 @@ xclearnb     CLEARMID HOLD     VSS      VSS  sky130_fd_pr__nfet_01v8      $ mini
 * ----------------------------------------------------------------------
 * Output inverter
 * ----------------------------------------------------------------------
-xoutputn     CMP      HOLDB    VSS      VSS  sky130_fd_pr__nfet_01v8      $ drives the adc_bridge input
+xoutputn     CMP      HOLDB    VSS      VSS  sky130_fd_pr__nfet_01v8      $ drives CMP to the logic
 + w={comparator_logic_nmos_width} l={comparator_logic_length} nf=1
 + ad={0.29*comparator_logic_nmos_width} as={0.29*comparator_logic_nmos_width}
 + pd={2*comparator_logic_nmos_width+0.58} ps={2*comparator_logic_nmos_width+0.58}
-xoutputp     CMP      HOLDB    VDD      VDD  sky130_fd_pr__pfet_01v8      $ drives the adc_bridge input
+xoutputp     CMP      HOLDB    VDD      VDD  sky130_fd_pr__pfet_01v8      $ drives CMP to the logic
 + w={comparator_logic_pmos_width} l={comparator_logic_length} nf=1
 + ad={0.29*comparator_logic_pmos_width} as={0.29*comparator_logic_pmos_width}
 + pd={2*comparator_logic_pmos_width+0.58} ps={2*comparator_logic_pmos_width+0.58}

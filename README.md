@@ -1,0 +1,153 @@
+# cielinkrx
+
+cielinkrx is a self-calibrating optical receiver front end on SKY130 for the
+plastic-fibre and optically isolated serial ports of a microcontroller family.
+It takes two on-chip photodiodes to a limited differential output at 250 Mb/s,
+from a 1.71 V to 1.89 V supply over -40 C to 105 C.
+
+## 1 Design
+
+Each photodiode feeds its own input of a fully differential shunt-feedback TIA,
+so photodiode imbalance and amplifier offset appear as a differential current.
+This differential connection and the split compensation current follow
+"Coherent ePIC Receiver for 64 GBaud QPSK in 0.25 um Photonic BiCMOS
+Technology" (Gudyriev et al., Journal of Lightwave Technology, 2019), sections
+II.A, II.C and II.E. Where that receiver trims the split with a continuous loop,
+cielinkrx sets it once by a successive-approximation search at start-up and
+then holds it, so the receiver has no low-frequency cut-off.
+
+```
+        VDD          VDD
+         |            |
+        PD_P         PD_N           photodiodes, 0.25 pF, 20 uA mean
+         |            |
+        INP          INN
+   +-----+------------+-----+
+   | core                   |  TIAP/TIAN   +-----------+  OUTP/OUTN
+   |  tia  <------ dac      |------------->|  limiter  |-----+------> next slicer, 30 fF a side
+   +--------------^---------+              +-----------+     |
+                  | CODE[6:0]                          +-----v------+
+            +-----+------+             CMP             | comparator |
+            |  cal_sar   |<----------------------------| preamp,    |
+            |  (logic)   |                             | StrongARM, |
+            +-----^------+                             | SR latch   |
+                  | CLK 20 MHz, CAL_EN, RST_N          +-----^------+
+                                                             | CLK
+   IREF 20 uA --> bias (mirror tree) --> currents into tia, dac, limiter, comparator
+```
+
+The blocks are hand-written SPICE subcircuits in `spice/`, sized by
+`spice/sizes.spice`, which `make size` writes from gm/ID tables.
+
+| Block | File | Circuit |
+|---|---|---|
+| TIA | spice/tia.spice | nfet_01v8_lvt pair at 100 uA a side, 7 kOhm res_high_po loads, 14 kOhm res_high_po feedback from each drain to its own gate |
+| DAC | spice/dac.spice | 7-bit binary array of 0.3125 uA nfet_01v8 units (L = 16 um), switch pairs with local inverters, replica-biased output cascodes |
+| Core | spice/core.spice | TIA and DAC, the cell that will be drawn |
+| Limiter | spice/limiter.spice | two resistively loaded nfet_01v8_lvt stages, 200 uA into 2.5 kOhm and 330 uA into 1.3 kOhm |
+| Comparator | spice/comparator.spice | preamp, StrongARM latch, buffers, NAND SR latch, clock inverter |
+| Bias | spice/bias.spice | 20 uA reference diode and pfet_01v8 mirrors into a diode inside each block |
+| Top | spice/cielinkrx.spice | the blocks and estimated wire loads |
+| Logic | rtl/cal_sar.sv | reset and enable synchronisers, search from code 64, MSB first |
+
+The DAC sinks 130 units (40.6 uA). One keep-alive unit on each summing node
+keeps its cascode biased at codes 0 and 127 and adds no differential current,
+so code k sinks k + 1 units from INP and 129 minus k from INN.
+
+## 2 Results
+
+The table below comes from `signoff run signoff/cielinkrx.toml` on this
+commit. Every figure is from the schematic, with junction areas and estimated
+wire loads, since the core is not drawn yet. Each row is the worst case over
+the corners tt (1.8 V, 27 C), ss_hot (1.71 V, 105 C, high R and C), ss_cold
+(1.71 V, -40 C, high R and C) and ff_cold (1.89 V, -40 C, low R and C). The
+noise figure is an estimate from .noise.
+
+| Row | Limit | Worst | Where | Bench |
+|---|---|---|---|---|
+| Transimpedance at 10 MHz | at least 78 dBOhm | 79.8 dBOhm | ff_cold | tia_ac |
+| Bandwidth | at least 175 MHz | 238.5 MHz | ss_hot | tia_ac |
+| Peaking | at most 1 dB | 0 dB | every corner | tia_ac |
+| Input noise to 300 MHz | at most 250 nA | 60.5 nA | ss_hot | tia_noise |
+| Phase margin of the TIA loop | at least 45 deg | 87.3 deg | ss_cold | tia_loop |
+| Settling after a 1 us supply ramp | at most 1000 ns | 241 ns | ss_cold | powerup |
+| Residual offset, 8 uA imbalance of both signs | at most 2 uA | 0.60 uA | ss_hot | cal |
+| Residual offset, 10 mismatch seeds at tt | at most 2 uA | 0.62 uA | seed 3 | cal |
+| Calibration time | at most 1000 ns | 475 ns | every corner | cal |
+| Residual offset, search 1 us after power-up | at most 2 uA | 0.18 uA | ss_cold | startup |
+| Bit errors over 254 bits of PRBS7 | 0 | 0 | every corner | prbs |
+| Eye at the limiter output | at least 300 mV | 697 mV | ff_cold | prbs |
+| Supply current at tt | at most 5 mA | 0.94 mA | tt | prbs |
+| Bandwidth at tt (stretch) | at least 250 MHz | 269.7 MHz | tt | tia_ac |
+
+The eye at tt is plotted below from `make sim` (schematic).
+
+![Eye at the limiter output, tt, schematic](doc/eye_tt.png)
+
+The rows that are not measured yet (the model's agreement, the logic bench and
+the logic's flow) and the parts not built yet are listed in `signoff/pending`.
+
+## 3 Operation
+
+The search must run with both photodiodes at their mean photocurrent, with no
+data and no idle level, from the rising edge of CAL_EN until CAL_DONE rises.
+Any light difference present during the search is cancelled as if it were
+offset. CAL_EN must rise no earlier than 1 us after VDD is in range with IREF
+present, so that every block has settled before the first decision. The
+startup bench runs exactly this sequence.
+
+The ports of the analog macro and of the logic are listed below.
+
+| Port | Block | Direction | Description |
+|---|---|---|---|
+| VDD, VSS | macro | supply | 1.71 V to 1.89 V, ground |
+| INP, INN | macro | input | TIA inputs, photodiode anodes (cathodes at VDD) |
+| IREF | macro | input | 20 uA reference current sunk into the bias block |
+| CLK | macro, logic | input | 20 MHz; the comparator decides while CLK is low |
+| CODE[6:0] | logic to macro | | DAC code |
+| CMP | macro to logic | | comparator decision, held by the SR latch |
+| OUTP, OUTN | macro | output | limiter outputs, each loaded by 30 fF |
+| RST_N | logic | input | asynchronous reset, synchronous release; the code returns to 64 |
+| CAL_EN | logic | input | a rising edge, synchronised in two flops, starts a search |
+| CAL_DONE | logic | output | high from the end of a search to the next start |
+| CAL_RANGE | logic | output | high when the search ended at code 0 or 127 |
+
+Positive differential input current is I(INP) minus I(INN), photocurrent
+flowing into the node. OUTP minus OUTN has its sign, and CMP is 1 when OUTP is
+above OUTN. A search takes about 475 ns from CAL_EN.
+
+## 4 Use
+
+On a fresh machine, two commands cover the design:
+
+```
+make sim            # one corner of the whole receiver: search, PRBS7, figures and an eye plot
+make test           # everything CI does: build, unit tests, sign-off, pending list
+```
+
+`make sim CORNER=ss TEMP=105` picks another corner (tt at 27 C, ss at 105 C or
+-40 C, ff at -40 C), and writes `build/sim/CORNER/eye_CORNER.png`. The other
+targets are `make tables` (gm/ID tables of nfet_01v8, nfet_01v8_lvt and
+pfet_01v8 into `build/tables`), `make size` (rewrites `spice/sizes.spice`),
+`make cal SEED=3` (calibration on transistors with the logic through d_cosim,
+mismatch samples 1 to SEED at tt) and `make unit` (the measurement tests).
+
+The project needs ngspice 45 with d_cosim, Icarus Verilog, the SKY130 kit under
+`PDK_ROOT`, Python 3 with NumPy, pytest and Matplotlib, and `signoff`, the
+sign-off command installed on the machine. The last line of `signoff run`
+says whether the design is signed off, and only `SIGNOFF PASS` is a sign-off.
+`.ci/run` installs the Python packages and Debian packages that the project
+uses, then runs `make test`.
+
+## 5 Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | block subcircuits, the top cell and the generated sizes |
+| rtl/ | calibration logic |
+| bench/ | ngspice benches, the d_cosim wrapper and the generated PRBS7 stimulus |
+| measure/ | raw-file reader and bench figures |
+| sizing/ | gm/ID tables and sizing |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| tests/ | measurement tests, their cases and the planted faults |
+| doc/ | design review and design failures |
