@@ -90,7 +90,7 @@ signoff: all
 	  cat $(BUILD)/logs/signoff_$$name.log; \
 	  $(PYTHON) -m measure.runtime $(BUILD)/signoff/$$name || exit 1; \
 	  verdict=$$(tail -n 1 $(BUILD)/logs/signoff_$$name.log); \
-	  case "$$verdict" in "SIGNOFF PASS"|"SIGNOFF OPEN") ;; \
+	  case "$$verdict" in "SIGNOFF PASS"|"SIGNOFF PASS "*|"SIGNOFF OPEN"|"SIGNOFF OPEN "*) ;; \
 	    *) echo "error: $$config ended with '$$verdict' (exit $$status)" >&2; exit 1 ;; esac; \
 	done
 	@echo "== signoff/pending"

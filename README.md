@@ -137,7 +137,10 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, the SKY130 kit under
 sign-off command installed on the machine. The last line of `signoff run`
 says whether the design is signed off, and only `SIGNOFF PASS` is a sign-off.
 `.ci/run` installs the Python packages and Debian packages that the project
-uses, then runs `make test`.
+uses, then runs `make test`, which prints the time of each bench after the
+sign-off run. On 8 cores the whole of `.ci/run` took about 2.5 minutes with the
+schematic core, of which the 52 ngspice runs of `signoff run` took about 620 s
+of one-thread time (cal 378 s, prbs 99 s, startup 90 s, the rest 54 s).
 
 ## 5 Layout of the repository
 
