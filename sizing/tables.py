@@ -31,6 +31,7 @@ VDD     = 1.8
 VDS     = 0.9
 STEP    = 0.01
 COLUMNS = ["l", "vgs", "id", "gm", "gds", "cgg", "vdsat"]
+DERIVED = ["gm_id", "density", "gain", "ft", "delay_ps"]
 
 
 def header(corner):
@@ -98,12 +99,23 @@ def sweep(device, length, corner, temp, folder):
     return rows
 
 
+def derived(row):
+    """gm/ID, current density, intrinsic gain, transit frequency and delay."""
+    _, _, current, gm, gds, cgg, _ = row
+    gm_id = gm / current if current > 0 else 0.0
+    gain = gm / gds if gds > 0 else 0.0
+    ft = gm / (2 * np.pi * cgg) if cgg > 0 else 0.0
+    delay = cgg / gm if gm > 0 else float("inf")
+    return [gm_id, current / WIDTH, gain, ft, delay * 1e12]
+
+
 def write_table(path, rows):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(COLUMNS + ["width"])
+        writer.writerow(COLUMNS + DERIVED + ["width"])
         for row in rows:
-            writer.writerow([f"{value:.6g}" for value in row] + [WIDTH])
+            values = row + derived(row)
+            writer.writerow([f"{value:.6g}" for value in values] + [WIDTH])
 
 
 def main():
