@@ -7,8 +7,10 @@
 cielinkrx design failures
 ==================================
 
-Each note gives what failed, its cause and the fix. The figures are from
-schematic simulations of the block named.
+Each note gives what failed, its cause and the fix. All figures are from
+schematic simulations. A figure before a fix comes from the block test deck
+that showed the failure during design, which is not kept in the project. A
+figure after a fix names the project bench that gives it.
 
 1 DAC cascode starved at the end codes
 ======================================
@@ -36,9 +38,10 @@ the planned 0.55 V, which the headroom figures above cover.
 With the StrongARM outputs wired straight into the NAND SR latch, CMP never
 changed for inputs of either sign. The NAND inputs loaded the two latch sides
 unequally, set by the held state, and that imbalance outweighed the input.
-Two inverters on each side now buffer the StrongARM outputs into the SR latch,
-and the comparator decides a 1 mV input of either sign in under 0.7 ns at tt
-and ss_hot.
+Two inverters on each side now buffer the StrongARM outputs into the SR latch.
+The block test deck then decided a 1 mV input of either sign in under 0.7 ns
+at tt and ss_hot, and every residual of the cal bench, mismatch run included,
+stays under 0.62 uA.
 
 4 Feedback loop unreachable by the loop bench
 =============================================
