@@ -5,7 +5,6 @@
 
 PYTHON  ?= python3
 SIGNOFF ?= signoff
-CONFIG  := signoff/cielinkrx.toml
 CORNER  ?= tt
 TEMP    ?= 27
 SEED    ?= 1

@@ -30,16 +30,6 @@ def crossing_time(time, values, begin, end):
     return float(t[k] + (t[k + 1] - t[k]) * (-v[k]) / (v[k + 1] - v[k]))
 
 
-def ramp_current(at, begin, end, first, last):
-    return first + (last - first) * (at - begin) / (end - begin)
-
-
-def residual(time, values, begin, end, first, last):
-    """Signed added current at which the output crosses zero."""
-    at = crossing_time(time, values, begin, end)
-    return ramp_current(at, begin, end, first, last)
-
-
 def residual_or_bound(time, values, added, begin, end):
     """Added current at the zero crossing, or the ramp end it lies beyond.
 

@@ -7,8 +7,8 @@ import numpy as np
 import pytest
 
 from measure.ac import MeasureError
-from measure.offset import (code_from_levels, first_rise, offset_before,
-                            residual, residual_or_bound)
+from measure.offset import (code_from_levels, crossing_time, first_rise,
+                            offset_before, residual_or_bound)
 
 BEGIN, END = 1e-6, 2e-6
 
@@ -20,47 +20,43 @@ def ramp_output(offset_ua, gain=60e3):
     return time, np.tanh(gain * (added + offset_ua * 1e-6) / 0.3) * 0.3
 
 
+def ramp(time):
+    return np.interp(time, [BEGIN, END], [-5e-6, 5e-6])
+
+
 @pytest.mark.parametrize("offset_ua", [1.3, -1.3, 0.2, -4.0])
 def test_residual_both_signs(offset_ua):
     time, values = ramp_output(offset_ua)
-    found = residual(time, values, BEGIN, END, -5e-6, 5e-6)
-    assert found == pytest.approx(-offset_ua * 1e-6, abs=2e-9)
+    value, beyond = residual_or_bound(time, values, ramp(time), BEGIN, END)
+    assert not beyond
+    assert value == pytest.approx(-offset_ua * 1e-6, abs=2e-9)
 
 
 def test_no_crossing_fails():
     time, values = ramp_output(-6.0)
-    with pytest.raises(MeasureError):
-        residual(time, values, BEGIN, END, -5e-6, 5e-6)
+    with pytest.raises(MeasureError, match="never crosses"):
+        crossing_time(time, values, BEGIN, END)
 
 
 def test_already_positive_fails():
     time, values = ramp_output(6.0)
     with pytest.raises(MeasureError, match="already positive"):
-        residual(time, values, BEGIN, END, -5e-6, 5e-6)
+        crossing_time(time, values, BEGIN, END)
 
 
 def test_record_short_of_ramp_fails():
     time, values = ramp_output(0.0)
-    with pytest.raises(MeasureError):
-        residual(time[:5000], values[:5000], BEGIN, END, -5e-6, 5e-6)
+    with pytest.raises(MeasureError, match="does not cover"):
+        residual_or_bound(time[:5000], values[:5000], ramp(time[:5000]),
+                          BEGIN, END)
 
 
 @pytest.mark.parametrize("offset_ua, bound", [(-6.0, 5e-6), (6.0, -5e-6)])
 def test_beyond_ramp_gives_its_reach(offset_ua, bound):
     time, values = ramp_output(offset_ua)
-    added = np.interp(time, [BEGIN, END], [-5e-6, 5e-6])
-    value, beyond = residual_or_bound(time, values, added, BEGIN, END)
+    value, beyond = residual_or_bound(time, values, ramp(time), BEGIN, END)
     assert beyond
     assert value == pytest.approx(bound)
-
-
-@pytest.mark.parametrize("offset_ua", [1.3, -1.3])
-def test_inside_ramp_is_exact(offset_ua):
-    time, values = ramp_output(offset_ua)
-    added = np.interp(time, [BEGIN, END], [-5e-6, 5e-6])
-    value, beyond = residual_or_bound(time, values, added, BEGIN, END)
-    assert not beyond
-    assert value == pytest.approx(-offset_ua * 1e-6, abs=2e-9)
 
 
 def test_offset_before_both_signs():
