@@ -3,8 +3,8 @@
 # Build, simulation and test targets of cielinkrx
 # ----------------------------------------------------------------------
 
-PYTHON  ?= python3
-SIGNOFF ?= signoff
+BASE_PYTHON ?= python3
+SIGNOFF     ?= signoff
 CORNER  ?= tt
 TEMP    ?= 27
 SEED    ?= 1
@@ -15,19 +15,31 @@ unexport CORNER TEMP SEED
 BUILD   := build
 TABLES  := $(BUILD)/tables
 RTL_OUT := $(BUILD)/rtl
+VENV    := $(BUILD)/venv
+PYTHON  := $(VENV)/bin/python
 
-.PHONY: all tables size rtl stimulus sim cal unit signoff test tools clean
+# signoff's post scripts call python3, which must be the environment's
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all tables size rtl stimulus sim cal unit signoff test tools venv clean
 
 all: $(BUILD)/size/sizes.spice rtl $(BUILD)/stimulus/prbs7.spice
 
 # ----------------------------------------------------------------------
-# Tool check
+# Tools and Python environment
 # ----------------------------------------------------------------------
 
-tools:
-	@for tool in ngspice iverilog $(SIGNOFF) $(PYTHON); do \
+tools: venv
+	@for tool in ngspice iverilog magic netgen $(SIGNOFF); do \
 	  command -v $$tool >/dev/null 2>&1 || { echo "error: $$tool is not on PATH" >&2; exit 1; }; \
 	done
+
+venv: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # ----------------------------------------------------------------------
 # Sizing
@@ -36,14 +48,14 @@ tools:
 tables: tools
 	$(PYTHON) -m sizing.tables --out $(TABLES)
 
-$(TABLES)/nfet_01v8.csv:
+$(TABLES)/nfet_01v8.csv: | venv
 	$(MAKE) tables
 
-size: $(TABLES)/nfet_01v8.csv
+size: $(TABLES)/nfet_01v8.csv | venv
 	$(PYTHON) -m sizing.size --tables $(TABLES) --out spice/sizes.spice
 
 # Fresh copy that sign-off compares with the committed file
-$(BUILD)/size/sizes.spice: $(TABLES)/nfet_01v8.csv sizing/size.py
+$(BUILD)/size/sizes.spice: $(TABLES)/nfet_01v8.csv sizing/size.py | venv
 	mkdir -p $(dir $@)
 	$(PYTHON) -m sizing.size --tables $(TABLES) --out $@
 
@@ -55,10 +67,10 @@ rtl: tools
 	mkdir -p $(RTL_OUT)
 	iverilog -g2012 -Wall -s cal_sar_cosim -o $(RTL_OUT)/cal_sar.vvp rtl/cal_sar.sv bench/cal_sar_cosim.sv
 
-stimulus:
+stimulus: venv
 	$(PYTHON) -m measure.prbs bench/prbs7.spice
 
-$(BUILD)/stimulus/prbs7.spice: measure/prbs.py
+$(BUILD)/stimulus/prbs7.spice: measure/prbs.py | venv
 	mkdir -p $(dir $@)
 	$(PYTHON) -m measure.prbs $@
 
@@ -66,17 +78,17 @@ $(BUILD)/stimulus/prbs7.spice: measure/prbs.py
 # Simulation
 # ----------------------------------------------------------------------
 
-sim: all
+sim: all venv
 	$(PYTHON) -m measure.run sim --corner $(CORNER) --temp $(TEMP)
 
-cal: all
+cal: all venv
 	$(PYTHON) -m measure.run cal --seed $(SEED)
 
 # ----------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------
 
-unit:
+unit: venv
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

@@ -1,0 +1,195 @@
+# ----------------------------------------------------------------------
+# layout/kit.py
+# SKY130 layers, kit devices and contact stacks
+# ----------------------------------------------------------------------
+
+import os
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+import gdstk
+
+# ----------------------------------------------------------------------
+# Layers
+# ----------------------------------------------------------------------
+
+LAYERS = {
+    "nwell": (64, 20),
+    "diff":  (65, 20),
+    "tap":   (65, 44),
+    "poly":  (66, 20),
+    "licon": (66, 44),
+    "li":    (67, 20),
+    "mcon":  (67, 44),
+    "met1":  (68, 20),
+    "via":   (68, 44),
+    "met2":  (69, 20),
+    "via2":  (69, 44),
+    "met3":  (70, 20),
+    "nsdm":  (93, 44),
+    "psdm":  (94, 20),
+    "npc":   (95, 20),
+}
+
+# label and pin purposes of the routing layers
+LABELS = {
+    "li":   (67, 5,  16),
+    "met1": (68, 5,  16),
+    "met2": (69, 5,  16),
+    "met3": (70, 5,  16),
+}
+
+# least width and spacing of the routing layers
+WIDTH   = {"li": 0.17,   "met1": 0.14,  "met2": 0.14,   "met3": 0.30}
+SPACING = {"li": 0.17,   "met1": 0.14,  "met2": 0.14,   "met3": 0.30}
+AREA    = {"li": 0.0561, "met1": 0.083, "met2": 0.0676, "met3": 0.24}
+
+# cut size, cut spacing, enclosure below and enclosure above of each cut
+CUTS = {
+    "mcon": ("li",   "met1", 0.17, 0.19, 0.00, 0.06),
+    "via":  ("met1", "met2", 0.15, 0.17, 0.085, 0.085),
+    "via2": ("met2", "met3", 0.20, 0.20, 0.085, 0.065),
+}
+STACK = ["li", "met1", "met2", "met3"]
+CUT_ABOVE = {"li": "mcon", "met1": "via", "met2": "via2"}
+
+GRID = 0.005
+
+MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+# ----------------------------------------------------------------------
+# Shapes
+# ----------------------------------------------------------------------
+
+def rect(cell, layer, x0, y0, x1, y1):
+    number, purpose = LAYERS[layer]
+    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
+                             (snap(max(x0, x1)), snap(max(y0, y1))),
+                             layer=number, datatype=purpose))
+
+
+def pin(cell, name, layer, x0, y0, x1, y1):
+    """Metal with a pin shape and a label at its centre."""
+    rect(cell, layer, x0, y0, x1, y1)
+    number, text, shape = LABELS[layer]
+    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
+                             (snap(max(x0, x1)), snap(max(y0, y1))),
+                             layer=number, datatype=shape))
+    cell.add(gdstk.Label(name, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)),
+                         layer=number, texttype=text))
+
+
+def cuts(cell, cut, x0, y0, x1, y1):
+    """As many cuts as fit in a box of the lower layer, centred."""
+    lower, upper, size, space, below, above = CUTS[cut]
+    margin = max(below, above)
+    width = x1 - x0 - 2 * margin
+    height = y1 - y0 - 2 * margin
+    columns = max(1, int((width + space) // (size + space)))
+    rows = max(1, int((height + space) // (size + space)))
+    left = (x0 + x1) / 2 - (columns * size + (columns - 1) * space) / 2
+    bottom = (y0 + y1) / 2 - (rows * size + (rows - 1) * space) / 2
+    for i in range(columns):
+        for j in range(rows):
+            x = left + i * (size + space)
+            y = bottom + j * (size + space)
+            rect(cell, cut, x, y, x + size, y + size)
+
+
+def via_stack(cell, x, y, lower, upper, width=None, height=None):
+    """Cuts from lower to upper metal, centred on (x, y), with landing pads.
+
+    width and height size the pads; by default one cut with its
+    enclosures, grown in height to each layer's least area.
+    """
+    first, last = STACK.index(lower), STACK.index(upper)
+    for level in range(first, last):
+        layer = STACK[level]
+        cut = CUT_ABOVE[layer]
+        _, above_layer, size, _, below, above = CUTS[cut]
+        pad = size + 2 * max(below, above)
+        half_w = max(pad, width or 0) / 2
+        half_h = max(pad, height or 0) / 2
+        least = max(AREA[layer], AREA[above_layer])
+        half_h = max(half_h, snap(least / (4 * half_w) + GRID))
+        rect(cell, layer, x - half_w, y - half_h, x + half_w, y + half_h)
+        rect(cell, above_layer, x - half_w, y - half_h, x + half_w, y + half_h)
+        cuts(cell, cut, x - half_w, y - half_h, x + half_w, y + half_h)
+
+
+# ----------------------------------------------------------------------
+# Kit devices
+# ----------------------------------------------------------------------
+
+DEVICE_FOLDER = Path("build/gds/devices")
+_devices = {}
+
+
+def _parameter_text(parameters):
+    return " ".join(f"{key} {value}" for key, value in parameters.items())
+
+
+def device(kind, name, **parameters):
+    """A kit device cell drawn once by Magic's own sky130 generator.
+
+    kind is the generator's name without its sky130_fd_pr__ prefix, for
+    example nfet_01v8 or res_high_po_0p69, and name is the cell name that
+    the layout uses for this size.
+    """
+    if name in _devices:
+        return _devices[name]
+    DEVICE_FOLDER.mkdir(parents=True, exist_ok=True)
+    gds = DEVICE_FOLDER / f"{name}.gds"
+    if not gds.exists():
+        _generate(kind, parameters, gds)
+    library = gdstk.read_gds(str(gds))
+    generated = [c for c in library.cells if c.name.startswith("sky130_fd_pr__")]
+    if len(generated) != 1:
+        raise RuntimeError(f"{gds}: expected one generated device cell")
+    cell = generated[0]
+    cell.name = name
+    _devices[name] = cell
+    return cell
+
+
+def _generate(kind, parameters, gds):
+    if shutil.which("magic") is None:
+        raise RuntimeError("magic is not on PATH")
+    with tempfile.TemporaryDirectory() as folder:
+        script = Path(folder) / "generate.tcl"
+        script.write_text(
+            "load holder\n"
+            "box 0 0 0 0\n"
+            f"magic::gencell sky130::sky130_fd_pr__{kind} device "
+            f"{_parameter_text(parameters)}\n"
+            "select top cell\n"
+            "gds write holder.gds\n"
+            "quit -noprompt\n")
+        run = subprocess.run(
+            ["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC),
+             "generate.tcl"],
+            cwd=folder, capture_output=True, text=True, timeout=120)
+        written = Path(folder) / "holder.gds"
+        if run.returncode != 0 or not written.exists():
+            raise RuntimeError(f"magic could not draw {kind} {parameters}:\n"
+                               + run.stdout[-2000:] + run.stderr[-2000:])
+        shutil.copy(written, gds)
+
+
+def place(cell, child, x, y, rotation=0, x_reflection=False):
+    cell.add(gdstk.Reference(child, (snap(x), snap(y)),
+                             rotation=rotation, x_reflection=x_reflection))
+
+
+def shapes_of(child, layer):
+    """Bounding boxes of a device cell's shapes on one layer."""
+    number, purpose = LAYERS[layer]
+    return [p.bounding_box() for p in child.polygons
+            if p.layer == number and p.datatype == purpose]
