@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------
 
 import os
+import re
 import shutil
 import subprocess
 import tempfile
@@ -122,6 +123,27 @@ def via_stack(cell, x, y, lower, upper, width=None, height=None):
         rect(cell, layer, x - half_w, y - half_h, x + half_w, y + half_h)
         rect(cell, above_layer, x - half_w, y - half_h, x + half_w, y + half_h)
         cuts(cell, cut, x - half_w, y - half_h, x + half_w, y + half_h)
+
+
+# ----------------------------------------------------------------------
+# Device sizes
+# ----------------------------------------------------------------------
+
+SIZES = Path("spice/sizes.spice")
+_PARAMETER = re.compile(r"^\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)")
+
+
+def sizes(path=SIZES):
+    """The .param values of the generated sizes file, so that the layout
+    draws what the schematic simulates."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        match = _PARAMETER.match(line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    if not values:
+        raise RuntimeError(f"{path} holds no .param lines")
+    return values
 
 
 # ----------------------------------------------------------------------
