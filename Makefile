@@ -21,7 +21,7 @@ PYTHON  := $(VENV)/bin/python
 # signoff's post scripts call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all tables size rtl stimulus sim cal unit signoff test tools venv clean
+.PHONY: all tables size rtl stimulus sim cal mismatch unit signoff test tools venv clean
 
 all: $(BUILD)/size/sizes.spice rtl $(BUILD)/stimulus/prbs7.spice
 
@@ -83,6 +83,9 @@ sim: all venv
 
 cal: all venv
 	$(PYTHON) -m measure.run cal --seed $(SEED)
+
+mismatch: all venv
+	$(PYTHON) -m measure.run mismatch --seeds 10
 
 # ----------------------------------------------------------------------
 # Tests and sign-off

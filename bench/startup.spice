@@ -17,8 +17,8 @@ vdd      VDD  0 pwl(0 0 1u {vdd})
 .control
 set num_threads=1
 set filetype=binary
-save OUTP OUTN CAL_EN CAL_DONE CAL_RANGE CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 vaddp#branch vaddn#branch
+save OUTP OUTN CLK xdut.xcomparator.prep xdut.xcomparator.pren CAL_EN CAL_DONE CAL_RANGE CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 vaddp#branch vaddn#branch
 tran 0.1n 3.62u 0 0.5n
-write cal.raw OUTP OUTN CAL_EN CAL_DONE CAL_RANGE CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 vaddp#branch vaddn#branch
+write cal.raw OUTP OUTN CLK xdut.xcomparator.prep xdut.xcomparator.pren CAL_EN CAL_DONE CAL_RANGE CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 vaddp#branch vaddn#branch
 .endc
 .end

@@ -9,6 +9,7 @@
 .param imbalance_ua = 0
 .include fixture.spice
 .include code.spice
+.include headroom.spice
 
 vdd      VDD  0 {vdd}
 rclock   VDD  CLK  50
@@ -38,8 +39,8 @@ foreach value 0 32 64 96 127
   alterparam code = $value
   reset
   op
-  foreach device xcore.xdac.xbit0.xunits xcore.xdac.xbit1.xunits xcore.xdac.xbit2.xunits xcore.xdac.xbit3.xunits xcore.xdac.xbit4.xunits xcore.xdac.xbit5.xunits xcore.xdac.xbit6.xunits xcore.xdac.xspare_unit xcore.xdac.xkeep_alive_p xcore.xdac.xkeep_alive_n xcore.xdac.xcascode_p xcore.xdac.xcascode_n xcore.xtia.xtail xlimiter.xfirsttail xlimiter.xsecondtail
-    let headroom = @m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
+  foreach probe bit0 bit1 bit2 bit3 bit4 bit5 bit6 spare keep_p keep_n cascode_p cascode_n tia_tail first_tail second_tail
+    let headroom = @m.xprobe_{$probe}.xdevice.msky130_fd_pr__nfet_01v8[vds] - @m.xprobe_{$probe}.xdevice.msky130_fd_pr__nfet_01v8[vdsat]
     if headroom < $margin
       set margin = $&headroom
     end

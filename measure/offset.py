@@ -51,6 +51,52 @@ def residual_or_bound(time, values, added, begin, end):
     return float(np.interp(at, time, added)), False
 
 
+def settled_high(time, clock, threshold, settle):
+    """Samples where the clock has been high for at least settle seconds."""
+    time = np.asarray(time, dtype=float)
+    high = np.asarray(clock, dtype=float) > threshold
+    if time.size != high.size or time.size < 2:
+        raise MeasureError("time and clock must match")
+    keep = np.zeros(time.size, dtype=bool)
+    since = None
+    for k in range(time.size):
+        if not high[k]:
+            since = None
+            continue
+        if since is None:
+            since = time[k]
+        keep[k] = time[k] - since >= settle
+    return keep
+
+
+def crossing_current(time, values, added, begin, end, keep):
+    """Added current at the first rise of values through zero, kept samples only.
+
+    The ramp is linear, so the added current is interpolated between the
+    last kept sample below zero and the first at or above it.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    added = np.asarray(added, dtype=float)
+    keep = np.asarray(keep, dtype=bool)
+    if not time.size == values.size == added.size == keep.size:
+        raise MeasureError("time, values, added current and mask must match")
+    if begin < time[0] or end > time[-1]:
+        raise MeasureError("record does not cover the ramp")
+    pick = keep & (time >= begin) & (time <= end)
+    if pick.sum() < 2:
+        raise MeasureError("fewer than two kept samples on the ramp")
+    v = values[pick]
+    a = added[pick]
+    if v[0] >= 0:
+        raise MeasureError("values are already positive where the ramp starts")
+    rising = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    if rising.size == 0:
+        raise MeasureError("values never cross zero during the ramp")
+    k = rising[0]
+    return float(a[k] + (a[k + 1] - a[k]) * (-v[k]) / (v[k + 1] - v[k]))
+
+
 def offset_before(code, added):
     """Input-referred offset at mid code, from the end code and the residual.
 

@@ -18,6 +18,7 @@ MID_BAND     = 10e6
 NOISE_LIMIT  = 300e6
 SETTLE_BAND  = 5e-3
 RAMP_END     = 1e-6
+LATCH_RESET  = 5e-9
 
 
 def show(name, value, digits=4):
@@ -121,7 +122,17 @@ def cal(folder):
     residual, beyond = offset.residual_or_bound(time, output, added, begin, end)
     show("code", code)
     show("residual_ua", abs(residual) * 1e6)
+    show("residual_signed_ua", residual * 1e6)
     show("residual_beyond_ramp", int(beyond))
+
+    # The preamp output is read only while the latch has been in reset for
+    # 5 ns, because kickback moves it while the latch decides.
+    if not beyond:
+        quiet = offset.settled_high(time, record["clk"].real, half, LATCH_RESET)
+        preamp = (record["xdut.xcomparator.prep"]
+                  - record["xdut.xcomparator.pren"]).real
+        trip = offset.crossing_current(time, preamp, added, begin, end, quiet)
+        show("comparator_ua", (trip - residual) * 1e6)
     show("precal_ua", abs(offset.offset_before(code, residual)) * 1e6)
     show("cal_range", int(np.interp(begin, time, record["cal_range"].real) > half))
 

@@ -86,6 +86,30 @@ def sim(args):
     print(f"eye plot: {png}")
 
 
+def post_figures(folder):
+    """Figures that measure.post prints for one cal run, by name."""
+    result = subprocess.run([sys.executable, "-m", "measure.post", "cal",
+                             "--folder", str(folder)],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SystemExit(f"error: no cal figures in {folder}:\n{result.stderr}")
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        if not equals:
+            raise SystemExit(f"error: unreadable line from measure.post: {line!r}")
+        figures[name] = float(value)
+    return figures
+
+
+def sample_runs(out, seed):
+    runs = sorted(out.glob(f"spec/cal/tt_imbalance_ua_*_sample_{seed}"))
+    if len(runs) != 2:
+        raise SystemExit(f"error: expected two runs of sample {seed} "
+                         f"under {out}, found {len(runs)}")
+    return runs
+
+
 def cal(args):
     if args.seed < 1:
         raise SystemExit("error: SEED must be a whole number from 1")
@@ -94,16 +118,31 @@ def cal(args):
     out = Path("build/cal") / f"seed{args.seed}"
     signoff("cal", "--corner", "tt", "--samples", str(max(2, args.seed)),
             "--out", str(out))
-    runs = sorted(out.glob(f"spec/cal/tt_imbalance_ua_*_sample_{args.seed}"))
-    if len(runs) != 2:
-        raise SystemExit(f"error: expected two runs of sample {args.seed} "
-                         f"under {out}, found {len(runs)}")
-    for folder in runs:
+    for folder in sample_runs(out, args.seed):
         print(f"== {folder.name}", flush=True)
-        result = subprocess.run([sys.executable, "-m", "measure.post", "cal",
-                                 "--folder", str(folder)])
-        if result.returncode != 0:
-            raise SystemExit("error: the cal figures could not be measured")
+        for name, value in post_figures(folder).items():
+            print(f"{name} = {value:.4g}")
+
+
+def mismatch(args):
+    out = Path("build/mismatch")
+    signoff("cal", "--corner", "tt", "--samples", str(args.seeds),
+            "--out", str(out))
+    print(f"{'seed':>4}  {'imbalance_ua':>12}  {'code':>4}  "
+          f"{'residual_ua':>11}  {'comparator_ua':>13}")
+    worst = 0.0
+    for seed in range(1, args.seeds + 1):
+        for folder in sample_runs(out, seed):
+            imbalance = float(folder.name.split("_")[3])
+            figures = post_figures(folder)
+            if "comparator_ua" not in figures:
+                raise SystemExit(f"error: {folder} has no comparator offset, "
+                                 "since its residual lies beyond the ramp")
+            worst = max(worst, figures["residual_ua"])
+            print(f"{seed:>4}  {imbalance:>12.1f}  {int(figures['code']):>4}  "
+                  f"{figures['residual_signed_ua']:>11.3f}  "
+                  f"{figures['comparator_ua']:>13.3f}")
+    print(f"largest residual_ua = {worst:.4g}")
 
 
 def main():
@@ -114,8 +153,10 @@ def main():
     one.add_argument("--temp", type=float, default=27)
     sample = commands.add_parser("cal")
     sample.add_argument("--seed", type=int, default=1)
+    seeds = commands.add_parser("mismatch")
+    seeds.add_argument("--seeds", type=int, default=10)
     args = parser.parse_args()
-    {"sim": sim, "cal": cal}[args.command](args)
+    {"sim": sim, "cal": cal, "mismatch": mismatch}[args.command](args)
 
 
 if __name__ == "__main__":

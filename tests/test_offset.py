@@ -7,8 +7,9 @@ import numpy as np
 import pytest
 
 from measure.ac import MeasureError
-from measure.offset import (code_from_levels, crossing_time, first_rise,
-                            offset_before, residual_or_bound)
+from measure.offset import (code_from_levels, crossing_current,
+                            crossing_time, first_rise, offset_before,
+                            residual_or_bound, settled_high)
 
 BEGIN, END = 1e-6, 2e-6
 
@@ -78,3 +79,60 @@ def test_first_rise():
     assert first_rise(time, values, 0.9) == pytest.approx(0.5e-6, abs=1e-9)
     with pytest.raises(MeasureError):
         first_rise(time, np.zeros(1001), 0.9)
+
+
+# ----------------------------------------------------------------------
+# Comparator offset from the preamp output
+# ----------------------------------------------------------------------
+
+def clocked_preamp(offset_ua, kick=0.2):
+    """A 20 MHz clock and a preamp output with kickback while it is low."""
+    time = np.linspace(0.9e-6, 2.1e-6, 24001)
+    clock = np.where((time % 50e-9) < 25e-9, 1.8, 0.0)
+    preamp = 3.3 * 60e3 * (ramp(time) + offset_ua * 1e-6)
+    preamp = np.where(clock > 0.9, preamp, preamp + kick)
+    return time, clock, preamp
+
+
+def test_settled_high_skips_edges():
+    time = np.arange(100) * 1e-9
+    clock = np.where(np.arange(100) % 50 < 25, 1.8, 0.0)
+    keep = settled_high(time, clock, 0.9, 4.5e-9)
+    assert not keep[0:5].any()
+    assert keep[5:25].all()
+    assert not keep[25:55].any()
+    assert keep[55:75].all()
+
+
+@pytest.mark.parametrize("offset_ua", [0.35, -0.35, 0.05, -2.0])
+def test_preamp_crossing_both_signs(offset_ua):
+    time, clock, preamp = clocked_preamp(offset_ua)
+    keep = settled_high(time, clock, 0.9, 5e-9)
+    trip = crossing_current(time, preamp, ramp(time), BEGIN, END, keep)
+    assert trip == pytest.approx(-offset_ua * 1e-6, abs=5e-9)
+
+
+def test_kickback_alone_would_read_wrong():
+    time, clock, preamp = clocked_preamp(0.35, kick=0.5)
+    every = np.ones(time.size, dtype=bool)
+    wrong = crossing_current(time, preamp, ramp(time), BEGIN, END, every)
+    keep = settled_high(time, clock, 0.9, 5e-9)
+    right = crossing_current(time, preamp, ramp(time), BEGIN, END, keep)
+    assert right == pytest.approx(-0.35e-6, abs=5e-9)
+    assert abs(wrong - right) > 0.2e-6
+
+
+def test_preamp_crossing_fails_on_bad_input():
+    time, clock, preamp = clocked_preamp(0.35)
+    keep = settled_high(time, clock, 0.9, 5e-9)
+    with pytest.raises(MeasureError, match="never cross"):
+        crossing_current(time, preamp - 10, ramp(time), BEGIN, END, keep)
+    with pytest.raises(MeasureError, match="must match"):
+        crossing_current(time[:-5], preamp, ramp(time), BEGIN, END, keep)
+    with pytest.raises(MeasureError, match="does not cover"):
+        cut = time < 1.5e-6
+        crossing_current(time[cut], preamp[cut], ramp(time)[cut], BEGIN, END,
+                         keep[cut])
+    with pytest.raises(MeasureError, match="fewer than two"):
+        crossing_current(time, preamp, ramp(time), BEGIN, END,
+                         np.zeros(time.size, dtype=bool))
