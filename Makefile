@@ -21,7 +21,7 @@ PYTHON  := $(VENV)/bin/python
 # signoff's post scripts call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all tables size rtl stimulus sim cal mismatch unit signoff test tools venv clean
+.PHONY: all tables size rtl stimulus sim cal mismatch crossed unit signoff test tools venv clean
 
 all: $(BUILD)/size/sizes.spice rtl $(BUILD)/stimulus/prbs7.spice
 
@@ -86,6 +86,9 @@ cal: all venv
 
 mismatch: all venv
 	$(PYTHON) -m measure.run mismatch --seeds 10
+
+crossed: all venv
+	$(PYTHON) -m measure.crossed
 
 # ----------------------------------------------------------------------
 # Tests and sign-off
