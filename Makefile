@@ -15,15 +15,16 @@ unexport CORNER TEMP SEED
 BUILD   := build
 TABLES  := $(BUILD)/tables
 RTL_OUT := $(BUILD)/rtl
+GDS     := $(BUILD)/gds/core.gds
 VENV    := $(BUILD)/venv
 PYTHON  := $(VENV)/bin/python
 
 # signoff's post scripts call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all tables size rtl stimulus sim cal mismatch crossed unit signoff test tools venv clean
+.PHONY: all tables size rtl stimulus gds layout sim cal mismatch crossed unit signoff test tools venv clean
 
-all: $(BUILD)/size/sizes.spice rtl $(BUILD)/stimulus/prbs7.spice
+all: $(BUILD)/size/sizes.spice rtl $(BUILD)/stimulus/prbs7.spice gds
 
 # ----------------------------------------------------------------------
 # Tools and Python environment
@@ -73,6 +74,18 @@ stimulus: venv
 $(BUILD)/stimulus/prbs7.spice: measure/prbs.py | venv
 	mkdir -p $(dir $@)
 	$(PYTHON) -m measure.prbs $@
+
+# ----------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------
+
+# The script runs each time, since a planted layout fault patches it in a copy.
+gds: venv
+	$(PYTHON) -m layout.core --out $(GDS)
+
+layout: gds
+	$(SIGNOFF) run signoff/core.toml --only drc,lvs,pex
+	$(PYTHON) -m layout.plot $(GDS) doc/core_layout.png
 
 # ----------------------------------------------------------------------
 # Simulation

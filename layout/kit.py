@@ -95,8 +95,9 @@ def cuts(cell, cut, x0, y0, x1, y1):
     height = y1 - y0 - 2 * margin
     columns = max(1, int((width + space) // (size + space)))
     rows = max(1, int((height + space) // (size + space)))
-    left = (x0 + x1) / 2 - (columns * size + (columns - 1) * space) / 2
-    bottom = (y0 + y1) / 2 - (rows * size + (rows - 1) * space) / 2
+    # The first cut is put on the grid, so that every cut keeps its size.
+    left = snap((x0 + x1) / 2 - (columns * size + (columns - 1) * space) / 2)
+    bottom = snap((y0 + y1) / 2 - (rows * size + (rows - 1) * space) / 2)
     for i in range(columns):
         for j in range(rows):
             x = left + i * (size + space)
