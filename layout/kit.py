@@ -170,8 +170,11 @@ def device(kind, name, **parameters):
         return _devices[name]
     DEVICE_FOLDER.mkdir(parents=True, exist_ok=True)
     gds = DEVICE_FOLDER / f"{name}.gds"
-    if not gds.exists():
+    drawn = DEVICE_FOLDER / f"{name}.txt"
+    request = f"{kind} {_parameter_text(parameters)}\n"
+    if not gds.exists() or not drawn.exists() or drawn.read_text() != request:
         _generate(kind, parameters, gds)
+        drawn.write_text(request)
     library = gdstk.read_gds(str(gds))
     generated = [c for c in library.cells if c.name.startswith("sky130_fd_pr__")]
     if len(generated) != 1:
