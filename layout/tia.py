@@ -91,12 +91,6 @@ def marker(strip):
     return corner[0], corner[1]
 
 
-def halves(length):
-    """Two strip lengths on the 10 nm grid that add up to length."""
-    short = math.floor(length * 50 + 1e-6) / 100
-    return short, round(length - short, 2)
-
-
 def mirrored(cell, layer, x0, y0, x1, y1):
     kit.rect(cell, layer, x0, y0, x1, y1)
     kit.rect(cell, layer, -x0, y0, -x1, y1)
@@ -160,15 +154,13 @@ def draw():
                       w=unit_width, l=tail_length, nf=int(sizes["tia_tail_fingers"]),
                       guard=0, topc=1, botc=0, viagate=0)
 
-    def strips(prefix, width, length):
+    def strip(prefix, width, length):
         kind = f"res_high_po_{width:.2f}".replace(".", "p")
-        return [kit.device(kind, size_name(prefix, width, part), w=width, l=part, guard=0)
-                for part in halves(length)]
+        return kit.device(kind, size_name(prefix, width, length), w=width, l=length, guard=0)
 
-    load_short, load_long = strips("tia_load", sizes["tia_load_width"],
-                                   sizes["tia_load_length"])
-    feedback_short, feedback_long = strips("tia_feedback", sizes["tia_feedback_width"],
-                                           sizes["tia_feedback_length"])
+    load = strip("tia_load", sizes["tia_load_width"], sizes["tia_load_strip_length"])
+    feedback = strip("tia_feedback", sizes["tia_feedback_width"],
+                     sizes["tia_feedback_strip_length"])
 
     # ------------------------------------------------------------------
     # VSS rail and tail mirror
@@ -376,8 +368,8 @@ def draw():
                  ys[row] + half_height)
 
     # A takes one strip of each length, as does B
-    feedback_column = [feedback_long, feedback_short] * 3
-    load_column = [load_long, load_short] * 3
+    feedback_column = [feedback] * 6
+    load_column = [load] * 6
     feedback_mark = max(marker(s)[0] for s in feedback_column)
     load_mark = max(marker(s)[0] for s in load_column)
     feedback_rows, feedback_ends = group(

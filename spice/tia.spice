@@ -36,13 +36,20 @@ xpair_inn TIAP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt
 * Loads and feedback
 * ----------------------------------------------------------------------
 
+* Each resistor is two series strips, as drawn, so that the schematic
+* carries the same four contact heads as the layout.
+
 * RD near 7 kOhm, sets gm RD near 10
-xload_tian VDD TIAN VSS sky130_fd_pr__res_high_po w={tia_load_width} l={tia_load_length}
-xload_tiap VDD TIAP VSS sky130_fd_pr__res_high_po w={tia_load_width} l={tia_load_length}
+xload_tian_a  VDD       load_n   VSS sky130_fd_pr__res_high_po w={tia_load_width} l={tia_load_strip_length}
+xload_tian_b  load_n    TIAN     VSS sky130_fd_pr__res_high_po w={tia_load_width} l={tia_load_strip_length}
+xload_tiap_a  VDD       load_p   VSS sky130_fd_pr__res_high_po w={tia_load_width} l={tia_load_strip_length}
+xload_tiap_b  load_p    TIAP     VSS sky130_fd_pr__res_high_po w={tia_load_width} l={tia_load_strip_length}
 
 * RF near 14 kOhm, sets transimpedance and the input pole
-xfeedback_inp FBP TIAN VSS sky130_fd_pr__res_high_po w={tia_feedback_width} l={tia_feedback_length}
-xfeedback_inn FBN TIAP VSS sky130_fd_pr__res_high_po w={tia_feedback_width} l={tia_feedback_length}
+xfeedback_inp_a  FBP         feedback_p  VSS sky130_fd_pr__res_high_po w={tia_feedback_width} l={tia_feedback_strip_length}
+xfeedback_inp_b  feedback_p  TIAN        VSS sky130_fd_pr__res_high_po w={tia_feedback_width} l={tia_feedback_strip_length}
+xfeedback_inn_a  FBN         feedback_n  VSS sky130_fd_pr__res_high_po w={tia_feedback_width} l={tia_feedback_strip_length}
+xfeedback_inn_b  feedback_n  TIAP        VSS sky130_fd_pr__res_high_po w={tia_feedback_width} l={tia_feedback_strip_length}
 
 * ----------------------------------------------------------------------
 * Tail mirror
