@@ -37,7 +37,9 @@ def plot(gds, cell_name, png, title):
     cell = cells[cell_name].copy(cell_name + "_flat").flatten()
     (x0, y0), (x1, y1) = cell.bounding_box()
 
-    figure, axes = plt.subplots(figsize=(6, 6 * (y1 - y0) / (x1 - x0) + 0.6), dpi=110)
+    height = 6.0
+    width = height * (x1 - x0) / (y1 - y0) + 1.6
+    figure, axes = plt.subplots(figsize=(width, height), dpi=110)
     for layer, colour, alpha in STYLE:
         number, purpose = LAYERS[layer]
         shapes = [p.points for p in cell.polygons
