@@ -54,15 +54,16 @@ Cases S1 and S2 came from a second reading of the plan and the specification.
      - medium
      - Short power-up and calibration transients, and CI prints the CPU time
        of each bench.
-     - .ci/run prints the time of each bench. The extracted core is not
-       drawn yet.
+     - .ci/run prints the time of each bench, with the extracted core in
+       every bench.
    * - R4
      - At ss_hot the TIA drain falls to 0.835 V, which left the DAC units at
        the edge of triode with a summing node at 0.45 V.
      - medium
      - DAC summing node near 0.55 V from a replica-biased cascode, tail
        VDS,sat at most 0.2 V at 105 C.
-     - tia_ac vds_margin_mv at codes 0, 32, 64, 96 and 127, at every corner.
+     - tia_ac vds_margin_mv at codes 0, 32, 64, 96 and 127, at every corner,
+       read through probe copies on the extracted core (case N2).
    * - R5
      - A plain voltage break at the gate end of RF reads the loop wrongly,
        because the driving side is about 8 times the load side at crossover.
@@ -83,8 +84,9 @@ Cases S1 and S2 came from a second reading of the plan and the specification.
      - medium
      - Comparator offset at most 20 mV at 3 sigma, offset total about
        1.25 uA against 2 uA.
-     - cal residual_ua over the 10-seed mismatch run, both signs. The
-       comparator offset of each seed is not reported yet.
+     - cal residual_ua over the 10-seed mismatch run, both signs, with each
+       run's comparator offset (comparator_ua) beside it, and make mismatch
+       (section 5).
    * - S1
      - A search run while the link idles or carries data cancels the light
        difference as if it were offset. An idle level of +10 uA is nulled
@@ -103,3 +105,138 @@ Cases S1 and S2 came from a second reading of the plan and the specification.
        present.
      - startup bench at every corner, with its own row
        startup_residual_offset (at most 2 uA).
+
+3 Review of the first landing
+=============================
+
+The first landing was read block by block and its CI was run in a clean
+clone. The two cases below were found and fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - N1
+     - In a fresh clone, make sim stopped at the eye plot and make test at
+       pytest, because only .ci/run built the Python environment.
+     - high
+     - The Makefile builds build/venv from requirements.txt, and every Python
+       target depends on it. .ci/run installs the Debian packages and calls
+       make test.
+     - make sim, then make test, in a fresh clone outside .ci/run.
+   * - N2
+     - tia_ac read vds_margin_mv from device parameters by instance name,
+       which the flat, renumbered extraction does not keep.
+     - medium
+     - Each checked device has a probe copy of the same size in the bench,
+       whose terminals follow the device's extracted nets, and the margin is
+       read from the copy.
+     - tia_ac on the extracted core at every corner, and
+       tests/test_headroom.py (a copy against its device in ngspice).
+
+4 Crossed corners
+=================
+
+make crossed runs the shortest bench of each block (tia_ac, tia_noise,
+tia_loop, powerup, cal at both signs of imbalance) and prbs, outside CI, at the
+crossings that the specification's ranges allow. The corners are slow and cold
+at the high supply, fast and hot at 1.71 V, slow transistors with low R and C,
+fast transistors with high R and C, and sf and fs at both temperature ends.
+The locked corners stay as they are. The table holds the worst figure of each
+bench at each corner, and the last column names any binding row that
+signoff found missed there, or a bench that failed to run. The calibration
+time was 475.3 ns at every corner.
+
+The first run was made on commit 5462712 with the schematic core, before
+the core was drawn.
+
+.. csv-table:: Crossed corners, schematic core, make crossed on commit 5462712
+   :header: "Corner", "Zt (dBOhm)", "BW (MHz)", "Peaking (dB)", "Margin (mV)", "Noise (nA)", "PM (deg)", "Settle (ns)", "Residual (uA)", "Errors", "Eye (mV)", "Failed"
+   :widths: 10, 7, 7, 7, 7, 7, 7, 7, 7, 7, 7, 7
+
+   ss_cold_1v89, 82.42, 303.7, 0, 74.08, 53.34, 87.27, 163, 0.5225, 0, 949.6, none
+   ff_hot_1v71, 80.14, 238.2, 0, 82.49, 63.71, 94.89, 7, 0.6059, 0, 568.9, none
+   ss_hot_low_rc, 79.99, 267.2, 0, 108.1, 64.69, 92.2, 19, 0.5996, 0, 559.5, none
+   ss_cold_low_rc, 79.65, 337.4, 0, 69.29, 56.11, 89.85, 223, 0.4137, 0, 649.1, none
+   ff_hot_high_rc, 82.94, 207.1, 0, 79.47, 59.04, 92.66, 19, 0.605, 0, 973.6, none
+   ff_cold_high_rc, 82.54, 256.2, 0, 49.88, 53.29, 91, 123, 0.5011, 0, 984.2, none
+   sf_hot, 81.63, 236.6, 0, 88.59, 62.04, 92.17, 31, 0.5978, 0, 794.7, none
+   sf_cold, 81.26, 297.4, 0, 54.75, 55.12, 90.15, 153, 0.5015, 0, 852.2, none
+   fs_hot, 81.64, 237.9, 0, 98.62, 61.69, 91.75, 0, 0.6057, 0, 789.5, none
+   fs_cold, 81.26, 298.6, 0, 68.94, 54.52, 89.78, 119, 0.5261, 0, 837.6, none
+
+The second run was made on commit fd81e31 with the extracted core in every
+bench.
+
+.. csv-table:: Crossed corners, extracted core, make crossed on commit fd81e31
+   :header: "Corner", "Zt (dBOhm)", "BW (MHz)", "Peaking (dB)", "Margin (mV)", "Noise (nA)", "PM (deg)", "Settle (ns)", "Residual (uA)", "Errors", "Eye (mV)", "Failed"
+   :widths: 10, 7, 7, 7, 7, 7, 7, 7, 7, 7, 7, 7
+
+   ss_cold_1v89, 82.42, 302.1, 0, 73.81, 58.81, 84.37, 221, 0.5218, 0, 949.6, none
+   ff_hot_1v71, 80.14, 233, 0, 82.84, 69.57, 92.96, 65, 0.6051, 0, 567.4, none
+   ss_hot_low_rc, 79.99, 262.9, 0, 107.7, 69.94, 89.91, 83, 0.5989, 0, 558.6, none
+   ss_cold_low_rc, 79.67, 333.6, 0, 69.02, 60.93, 87.18, 301, 0.413, 0, 649.4, none
+   ff_hot_high_rc, 82.92, 203.5, 0, 79.87, 64.58, 90.67, 99, 0.01061, 0, 972.3, none
+   ff_cold_high_rc, 82.55, 253.2, 0, 50.06, 57.77, 88.58, 171, 0.5011, 0, 984.3, none
+   sf_hot, 81.62, 232.8, 0, 90.91, 68.2, 89.98, 115, 0.5989, 0, 793.4, none
+   sf_cold, 81.27, 294.2, 0, 57.04, 60.09, 87.55, 203, 0.5049, 0, 852.3, none
+   fs_hot, 81.62, 234.2, 0, 96.37, 66.71, 89.54, 37, 0.007384, 0, 788.3, none
+   fs_cold, 81.27, 295.3, 0, 66.62, 59.53, 87.2, 171, 0.5227, 0, 837.7, none
+
+No block stopped working and no binding row was missed at any crossed corner,
+so no crossed corner was added to a configuration or to the pending list.
+Three figures are worth noting, though none is a row. The least
+DAC margin is 50.1 mV at ff_cold_high_rc, against the plan's 50 mV, which the
+plan sets at ss_hot and ss_cold. The limiter's small-signal gain falls to 3.3
+at ff_hot_1v71 and ss_hot_low_rc, where the eye is still 558 mV. The least
+bandwidth is 203.5 MHz at ff_hot_high_rc, where high R and C meet fast
+transistors at 105 C.
+
+5 Mismatch run
+==============
+
+make mismatch runs the cal bench on the 10 fixed seeds at tt, with both signs
+of imbalance. comparator_ua is the added input current at which the
+comparator's preamp output crosses zero, read while the latch is in reset,
+less the added current at which OUTP minus OUTN crosses zero. It is the
+comparator's offset referred to the input current. It leaves out the
+StrongARM latch's own offset, which the preamp's gain of about 3.3 divides.
+The table below comes from make mismatch on commit fd81e31, with the
+extracted core.
+
+.. csv-table:: Mismatch run, extracted core, make mismatch on commit fd81e31
+   :header: "Seed", "Imbalance (uA)", "Code", "Residual (uA)", "Comparator offset (uA)"
+   :widths: 8, 12, 8, 12, 16
+
+   1, -8.0, 50, -0.473, 0.002
+   1, 8.0, 77, -0.053, 0.002
+   2, -8.0, 52, 0.002, -0.171
+   2, 8.0, 78, -0.103, -0.171
+   3, -8.0, 51, -0.342, 0.034
+   3, 8.0, 77, -0.284, 0.034
+   4, -8.0, 49, -0.183, -0.013
+   4, 8.0, 75, -0.308, -0.013
+   5, -8.0, 51, -0.296, -0.038
+   5, 8.0, 78, -0.031, -0.038
+   6, -8.0, 52, -0.112, -0.026
+   6, 8.0, 78, -0.226, -0.026
+   7, -8.0, 51, -0.152, 0.006
+   7, 8.0, 77, -0.302, 0.006
+   8, -8.0, 52, -0.230, -0.100
+   8, 8.0, 78, -0.176, -0.100
+   9, -8.0, 49, -0.344, -0.017
+   9, 8.0, 75, -0.394, -0.016
+   10, -8.0, 51, -0.195, 0.019
+   10, 8.0, 77, -0.436, 0.019
+
+The search cancels the offset of the TIA, the DAC and the limiter, which lie
+ahead of the comparator, and what remains at OUTP minus OUTN is the
+quantization of the search and the comparator's own offset. Every residual
+lies within one DAC step (0.625 uA) of zero, the largest being 0.473 uA, and
+the largest comparator offset is 0.171 uA (seed 2), against the plan's
+0.35 uA at 3 sigma.

@@ -7,10 +7,12 @@
 cielinkrx design failures
 ==================================
 
-Each note gives what failed, its cause and the fix. All figures are from
-schematic simulations. A figure before a fix comes from the block test deck
-that showed the failure during design, which is not kept in the project. A
-figure after a fix names the project bench that gives it.
+Each note gives what failed, its cause and the fix. Notes 1 to 5 have figures
+from schematic simulations, and notes 6 to 8 say for each figure whether it
+comes from the schematic or the extracted core. A figure before a fix in notes
+1 to 5 comes from the block test deck that showed the failure during design,
+which is not kept in the project. A figure after a fix names the project bench
+that gives it.
 
 1 DAC cascode starved at the end codes
 ======================================
@@ -59,3 +61,41 @@ during the added-current ramp, and the cal bench gave no figure. A run with no
 figure is not a failure of the row, so the planted logic fault was not caught.
 The measurement now reports the ramp's reach (5 uA) as the residual and prints
 residual_beyond_ramp = 1 when the crossing lies outside the ramp.
+
+6 Contact cuts off the manufacturing grid
+=========================================
+
+The first drawing of the DAC array failed Magic's and KLayout's rules
+licon.2, ct.1_b and mcon.2 on its tap strips. The shared cut helper in
+layout/kit.py centred each row of cuts on its box, and where the box centre
+was off the 5 nm grid the cuts rounded to 0.175 um or to too small a spacing.
+The helper now puts the first cut on the grid, and the drawn core passes both
+rule decks (signoff run signoff/core.toml --only drc).
+
+7 Feedback and load resistors 4 % above their schematic values
+==============================================================
+
+The layout draws each RD and RF as two series strips, so that the two sides
+can be interleaved with dummies, but the schematic and the sizing had one
+strip of the whole length. Each resistor then had four contact heads in the
+extracted netlist against two in the schematic, which put RD about 0.28 kOhm
+(4.0 %) and RF about 0.53 kOhm (3.8 %) high. The extracted transimpedance read
+81.75 dBOhm at tt against 81.39 dBOhm on the schematic, and the bandwidth
+262.5 MHz. Sizing now sets one strip of half the value
+(tia_load_strip_length, tia_feedback_strip_length), the schematic has the same
+two strips, and the extracted core reads 81.39 dBOhm and 266.4 MHz at tt
+(signoff sim signoff/core.toml tia_ac, extracted).
+
+8 Saturation margin lost on the extracted core
+==============================================
+
+tia_ac read vds_margin_mv from device parameters by instance name, which the
+flat, renumbered extraction does not keep. The first replacement, a copy of
+each checked device driven from the schematic's hierarchical net names, made
+the operating point fail on the extracted core (a singular matrix at
+xdut.xcore.xdac.sum_n), because signoff does not rename net names in a deck
+and the extracted nets are named xdac_sum_p and so on. The probe copies in
+bench/headroom.spice now follow the extracted names. The copies read the same
+margin as the devices themselves on the schematic (68.0 mV at ss_cold,
+104.9 mV at ss_hot), and tests/test_headroom.py checks a copy against its
+device in ngspice.

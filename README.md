@@ -37,13 +37,15 @@ then holds it, so the receiver has no low-frequency cut-off.
 ```
 
 The blocks are hand-written SPICE subcircuits in `spice/`, sized by
-`spice/sizes.spice`, which `make size` writes from gm/ID tables.
+`spice/sizes.spice`, which `make size` writes from gm/ID tables. The core
+(TIA and DAC) is drawn by `layout/core.py`, and every bench simulates its
+extracted netlist.
 
 | Block | File | Circuit |
 |---|---|---|
-| TIA | spice/tia.spice | nfet_01v8_lvt pair at 100 uA a side, 7 kOhm res_high_po loads, 14 kOhm res_high_po feedback from each drain to its own gate |
+| TIA | spice/tia.spice | nfet_01v8_lvt pair at 100 uA a side, 7 kOhm res_high_po loads, 14 kOhm res_high_po feedback from each drain to its own gate, each resistor two series strips as drawn |
 | DAC | spice/dac.spice | 7-bit binary array of 0.3125 uA nfet_01v8 units (L = 16 um), switch pairs with local inverters, replica-biased output cascodes |
-| Core | spice/core.spice | TIA and DAC, the cell that will be drawn |
+| Core | spice/core.spice | TIA and DAC, the drawn cell |
 | Limiter | spice/limiter.spice | two resistively loaded nfet_01v8_lvt stages, 200 uA into 2.5 kOhm and 330 uA into 1.3 kOhm |
 | Comparator | spice/comparator.spice | preamp, StrongARM latch, buffers, NAND SR latch, clock inverter |
 | Bias | spice/bias.spice | 20 uA reference diode and pfet_01v8 mirrors into a diode inside each block |
@@ -87,7 +89,33 @@ The eye at tt is plotted below from `make sim` (schematic).
 The rows that are not measured yet (the model's agreement, the logic bench and
 the logic's flow) and the parts not built yet are listed in `signoff/pending`.
 
-## 3 Operation
+## 3 Layout
+
+The core is drawn by `layout/core.py` with gdstk. Each device comes from
+Magic's own SKY130 generator, called once per size through `layout/kit.py`,
+and the scripts place, mirror and wire the results. The core measures
+106.5 um by 186.1 um (19,824 um2). The DAC's unit array is at the bottom, the
+DAC's switch column above it and the TIA at the top, and the whole cell is
+mirror-symmetric about its vertical centre line except for single wires that
+cross it. It has one VSS, and every port is labelled on metal in the top cell.
+
+The matching used in each block is listed below.
+
+| Block | File | Arrangement |
+|---|---|---|
+| Input pair | layout/tia.py | cross-quad of two-finger halves (upper row A B, lower row B A), with a dummy finger at each row end |
+| RD and RF | layout/tia.py | each resistor as two series strips, the four strips of a pair in the order A B B A between dummy strips |
+| Tail mirror | layout/tia.py | one row of 13 cells with the diode in the middle and a dummy at each end |
+| DAC units | layout/dac_array.py | the 200 units (bits, spare, keep-alive pair, reference diode, pull-up sink and replica) in a 6 by 52 array inside a ring of 112 dummies; every group of four units is mirrored about both centre lines, and the single units sit in the two middle rows in pairs reflected through the centre |
+| Switches and cascodes | layout/dac_switches.py | each bit's switch pair in one row with the shared bit node in the middle and the two switches mirrored; the cascodes at the top edge, right under the TIA inputs, so that INP and INN are wired alike |
+
+`make layout` draws the core, runs Magic DRC, netgen LVS and extraction
+through `signoff run signoff/core.toml --only drc,lvs,pex`, and writes the plot
+below from the GDS.
+
+![Core layout, drawn, from make layout](doc/core_layout.png)
+
+## 4 Operation
 
 The search must run with both photodiodes at their mean photocurrent, with no
 data and no idle level, from the rising edge of CAL_EN until CAL_DONE rises.
@@ -116,7 +144,7 @@ Positive differential input current is I(INP) minus I(INN), photocurrent
 flowing into the node. OUTP minus OUTN has its sign, and CMP is 1 when OUTP is
 above OUTN. A search takes about 475 ns from CAL_EN.
 
-## 4 Use
+## 5 Use
 
 On a fresh machine, two commands cover the design:
 
@@ -127,30 +155,40 @@ make test           # everything CI does: build, unit tests, sign-off, pending l
 
 `make sim CORNER=ss TEMP=105` picks another corner (tt at 27 C, ss at 105 C or
 -40 C, ff at -40 C), and writes `build/sim/CORNER/eye_CORNER.png`. The other
-targets are `make tables` (gm/ID tables of nfet_01v8, nfet_01v8_lvt and
-pfet_01v8 into `build/tables`), `make size` (rewrites `spice/sizes.spice`),
-`make cal SEED=3` (calibration on transistors with the logic through d_cosim,
-mismatch samples 1 to SEED at tt) and `make unit` (the measurement tests).
+targets are listed below.
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, the SKY130 kit under
-`PDK_ROOT`, Python 3 with NumPy, pytest and Matplotlib, and `signoff`, the
-sign-off command installed on the machine. The last line of `signoff run`
-says whether the design is signed off, and only `SIGNOFF PASS` is a sign-off.
-`.ci/run` installs the Python packages and Debian packages that the project
-uses, then runs `make test`, which prints the time of each bench after the
-sign-off run. On 8 cores the whole of `.ci/run` took about 2.5 minutes with the
-schematic core, of which the 52 ngspice runs of `signoff run` took about 620 s
-of one-thread time (cal 378 s, prbs 99 s, startup 90 s, the rest 54 s).
+| Target | What it does |
+|---|---|
+| `make tables` | gm/ID tables of nfet_01v8, nfet_01v8_lvt and pfet_01v8 into `build/tables` |
+| `make size` | rewrites `spice/sizes.spice` |
+| `make gds` | draws the core into `build/gds/core.gds` |
+| `make layout` | draws the core, runs DRC, LVS and extraction through signoff, and plots the layout |
+| `make cal SEED=3` | calibration on transistors with the logic through d_cosim, mismatch samples 1 to SEED at tt |
+| `make mismatch` | the 10-seed mismatch run at tt, with each seed's residual and comparator offset |
+| `make crossed` | the block benches at the crossed corners, outside CI |
+| `make unit` | the measurement tests |
 
-## 5 Layout of the repository
+The project needs ngspice 45 with d_cosim, Icarus Verilog, Magic, netgen, the
+SKY130 kit under `PDK_ROOT`, Python 3 with its venv module, and `signoff`, the
+sign-off command installed on the machine. The Makefile builds the Python
+environment in `build/venv` from `requirements.txt` (NumPy, Matplotlib, pytest
+and gdstk) before any Python target runs. The last line of `signoff run` says
+whether the design is signed off, and only `SIGNOFF PASS` is a sign-off.
+`.ci/run` installs the Debian packages that the project uses, then runs
+`make test`, which draws the core, runs both sign-off configurations and
+prints the time of each bench after each run.
+CI_TIME_PLACEHOLDER
+
+## 6 Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | block subcircuits, the top cell and the generated sizes |
+| layout/ | layout scripts of the core and the layout plot |
 | rtl/ | calibration logic |
 | bench/ | ngspice benches, the d_cosim wrapper and the generated PRBS7 stimulus |
 | measure/ | raw-file reader and bench figures |
 | sizing/ | gm/ID tables and sizing |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| signoff/ | sign-off configurations of the receiver and the drawn core, the locked limits and the pending list |
 | tests/ | measurement tests, their cases and the planted faults |
-| doc/ | design review and design failures |
+| doc/ | design review, design failures and plots |
