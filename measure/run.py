@@ -80,7 +80,7 @@ def sim(args):
     if not raws:
         raise SystemExit(f"error: no prbs.raw under {out}")
     png = out / f"eye_{name}.png"
-    result = eye_plot(raws[0], png, f"make sim, {name}, schematic")
+    result = eye_plot(raws[0], png, f"make sim, {name}, extracted core")
     print(f"eye_mv = {result.height * 1e3:.4g}")
     print(f"errors = {result.errors}")
     print(f"eye plot: {png}")
