@@ -11,7 +11,7 @@ from layout import kit
 
 CELL        = "dac_array"
 UNIT        = "dac_array_unit"
-OUTPUT      = Path("build/scratch/dac_array")
+OUTPUT      = Path("build/gds/blocks")
 
 # pitches and clearances
 ROW_PITCH   = 1.8

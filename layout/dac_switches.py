@@ -12,7 +12,7 @@ from layout import kit
 
 SIZES = kit.sizes()
 BITS  = 7
-OUT   = Path("build/scratch/dac_switches")
+OUT   = Path("build/gds/blocks")
 BARE  = dict(guard=0, full_metal=0, viasrc=0, viadrn=0, viagate=0)
 
 # ----------------------------------------------------------------------

@@ -11,7 +11,7 @@ import gdstk
 from layout import kit
 
 CELL          = "tia"
-OUTPUT        = Path("build/scratch/tia")
+OUTPUT        = Path("build/gds/blocks")
 
 # outline, rails and trunks
 HALF_WIDTH    = 17.5
