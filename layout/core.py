@@ -5,7 +5,6 @@
 
 import argparse
 import sys
-from pathlib import Path
 
 import gdstk
 
@@ -239,19 +238,12 @@ def draw():
     return cell
 
 
-def write(cell, path):
-    library = gdstk.Library()
-    library.add(cell, *cell.dependencies(True))
-    path.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(path))
-
-
 def main():
     parser = argparse.ArgumentParser(description="draw the core")
     parser.add_argument("--out", default="build/gds/core.gds")
     args = parser.parse_args()
     cell = draw()
-    write(cell, Path(args.out))
+    kit.write(cell, args.out)
     (x0, y0), (x1, y1) = cell.bounding_box()
     print(f"{args.out}: {cell.name}, {x1 - x0:.2f} um x {y1 - y0:.2f} um")
     return 0

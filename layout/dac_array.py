@@ -3,7 +3,6 @@
 # DAC unit array with reference, replica and dummy ring
 # ----------------------------------------------------------------------
 
-from pathlib import Path
 
 import gdstk
 
@@ -11,7 +10,6 @@ from layout import kit
 
 CELL        = "dac_array"
 UNIT        = "dac_array_unit"
-OUTPUT      = Path("build/gds/blocks")
 
 # pitches and clearances
 ROW_PITCH   = 1.8
@@ -271,14 +269,5 @@ def draw():
 
 
 if __name__ == "__main__":
-    cell, pins = draw()
-    OUTPUT.mkdir(parents=True, exist_ok=True)
-    library = gdstk.Library()
-    library.add(cell, *cell.dependencies(True))
-    library.write_gds(str(OUTPUT / f"{CELL}.gds"))
-    (x0, y0), (x1, y1) = cell.bounding_box()
     print(character_map(assignment()))
-    print(f"{CELL}: {x1 - x0:.3f} x {y1 - y0:.3f} um, origin ({x0:.3f}, {y0:.3f})")
-    for net, shapes in pins.items():
-        for layer, (a, b, c, d) in shapes:
-            print(f"  {net:13s} {layer} ({a:.3f}, {b:.3f}, {c:.3f}, {d:.3f})")
+    kit.write_block(*draw())

@@ -4,7 +4,6 @@
 # ----------------------------------------------------------------------
 
 import math
-from pathlib import Path
 
 import gdstk
 
@@ -12,7 +11,6 @@ from layout import kit
 
 SIZES = kit.sizes()
 BITS  = 7
-OUT   = Path("build/gds/blocks")
 BARE  = dict(guard=0, full_metal=0, viasrc=0, viadrn=0, viagate=0)
 
 # ----------------------------------------------------------------------
@@ -421,13 +419,4 @@ def draw():
 # ----------------------------------------------------------------------
 
 if __name__ == "__main__":
-    cell, pins = draw()
-    OUT.mkdir(parents=True, exist_ok=True)
-    library = gdstk.Library()
-    library.add(cell, *cell.dependencies(True))
-    library.write_gds(str(OUT / "dac_switches.gds"))
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"dac_switches {x1 - x0:.3f} x {y1 - y0:.3f} um, origin ({x0:.3f}, {y0:.3f})")
-    for net, shapes in pins.items():
-        for layer, box in shapes:
-            print(f"  {net:13s} {layer} " + " ".join(f"{v:8.3f}" for v in box))
+    kit.write_block(*draw())

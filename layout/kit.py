@@ -219,3 +219,27 @@ def shapes_of(child, layer):
     number, purpose = LAYERS[layer]
     return [p.bounding_box() for p in child.polygons
             if p.layer == number and p.datatype == purpose]
+
+
+# ----------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------
+
+BLOCKS = Path("build/gds/blocks")
+
+
+def write(cell, path):
+    library = gdstk.Library()
+    library.add(cell, *cell.dependencies(True))
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(path))
+
+
+def write_block(cell, pins):
+    """A block's GDS beside the core's, with its size and pins printed."""
+    write(cell, BLOCKS / f"{cell.name}.gds")
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"{cell.name}: {x1 - x0:.3f} x {y1 - y0:.3f} um, origin ({x0:.3f}, {y0:.3f})")
+    for net, shapes in pins.items():
+        for layer, box in shapes:
+            print(f"  {net:13s} {layer} " + " ".join(f"{value:8.3f}" for value in box))

@@ -4,14 +4,12 @@
 # ----------------------------------------------------------------------
 
 import math
-from pathlib import Path
 
 import gdstk
 
 from layout import kit
 
 CELL          = "tia"
-OUTPUT        = Path("build/gds/blocks")
 
 # outline, rails and trunks
 HALF_WIDTH    = 17.5
@@ -443,13 +441,4 @@ def draw():
 
 
 if __name__ == "__main__":
-    cell, pins = draw()
-    OUTPUT.mkdir(parents=True, exist_ok=True)
-    library = gdstk.Library()
-    library.add(cell, *cell.dependencies(True))
-    library.write_gds(str(OUTPUT / f"{CELL}.gds"))
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"{CELL}: {x1 - x0:.3f} x {y1 - y0:.3f} um, origin ({x0:.3f}, {y0:.3f})")
-    for net, shapes in pins.items():
-        for layer, (a, b, c, d) in shapes:
-            print(f"  {net:6s} {layer} ({a:.3f}, {b:.3f}, {c:.3f}, {d:.3f})")
+    kit.write_block(*draw())
