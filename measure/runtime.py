@@ -31,19 +31,39 @@ def bench_seconds(out):
     return totals, counts
 
 
+def extracted_runs(out):
+    """Runs of each bench whose cells include a netlist extracted by Magic.
+
+    signoff's own table names the receiver's rows as on the schematic while
+    the limiter, comparator and bias are not drawn, so this count shows which
+    runs had the drawn core put back.
+    """
+    spec = Path(out) / "spec"
+    counts = defaultdict(int)
+    for deck in sorted(spec.glob("*/*/run.sp")):
+        cells = deck.with_name("cells.spice")
+        if not cells.exists():
+            raise FileNotFoundError(f"{deck.parent} has a deck but no cells.spice")
+        bench = deck.parent.parent.name
+        counts[bench] += "extracted by Magic" in cells.read_text()
+    return counts
+
+
 def main():
     parser = argparse.ArgumentParser(description="time of each bench")
     parser.add_argument("out", help="sign-off output folder")
     args = parser.parse_args()
     try:
         totals, counts = bench_seconds(args.out)
+        extracted = extracted_runs(args.out)
     except FileNotFoundError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"{'bench':<12} {'runs':>5} {'seconds':>9}")
+    print(f"{'bench':<12} {'runs':>5} {'seconds':>9} {'extracted':>10}")
     for bench in sorted(totals):
-        print(f"{bench:<12} {counts[bench]:>5} {totals[bench]:>9.1f}")
-    print(f"{'all':<12} {sum(counts.values()):>5} {sum(totals.values()):>9.1f}")
+        print(f"{bench:<12} {counts[bench]:>5} {totals[bench]:>9.1f} {extracted[bench]:>10}")
+    print(f"{'all':<12} {sum(counts.values()):>5} {sum(totals.values()):>9.1f} "
+          f"{sum(extracted.values()):>10}")
     return 0
 
 

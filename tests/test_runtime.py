@@ -7,14 +7,15 @@ import os
 
 import pytest
 
-from measure.runtime import bench_seconds
+from measure.runtime import bench_seconds, extracted_runs
 
 
-def run(folder, bench, name, start, end):
+def run(folder, bench, name, start, end, cells="* core, extracted by Magic\n"):
     place = folder / "spec" / bench / name
     place.mkdir(parents=True)
     (place / "run.sp").write_text("* deck\n")
     (place / "run.log").write_text("log\n")
+    (place / "cells.spice").write_text(cells)
     os.utime(place / "run.sp", (start, start))
     os.utime(place / "run.log", (end, end))
 
@@ -38,3 +39,17 @@ def test_missing_log_fails(tmp_path):
 def test_empty_folder_fails(tmp_path):
     with pytest.raises(FileNotFoundError, match="no bench runs"):
         bench_seconds(tmp_path)
+
+
+def test_counts_extracted_runs(tmp_path):
+    run(tmp_path, "cal", "tt_a", 100, 112)
+    run(tmp_path, "cal", "tt_b", 100, 103, cells="* core\n.subckt core A B\n")
+    run(tmp_path, "prbs", "tt", 50, 80)
+    assert extracted_runs(tmp_path) == {"cal": 1, "prbs": 1}
+
+
+def test_missing_cells_fails(tmp_path):
+    run(tmp_path, "cal", "tt", 100, 112)
+    (tmp_path / "spec" / "cal" / "tt" / "cells.spice").unlink()
+    with pytest.raises(FileNotFoundError, match="no cells.spice"):
+        extracted_runs(tmp_path)

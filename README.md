@@ -58,33 +58,41 @@ so code k sinks k + 1 units from INP and 129 minus k from INN.
 
 ## 2 Results
 
-The table below comes from `signoff run signoff/cielinkrx.toml` on this
-commit. Every figure is from the schematic, with junction areas and estimated
-wire loads, since the core is not drawn yet. Each row is the worst case over
-the corners tt (1.8 V, 27 C), ss_hot (1.71 V, 105 C, high R and C), ss_cold
-(1.71 V, -40 C, high R and C) and ff_cold (1.89 V, -40 C, low R and C). The
-noise figure is an estimate from .noise.
+The table below comes from `make test` in a fresh clone of commit c84aa1b,
+which ran `signoff run signoff/cielinkrx.toml` and
+`signoff run signoff/core.toml`. In every bench the core (TIA and DAC) is the
+extracted layout, with its capacitance, and the limiter, comparator and bias
+are schematics with junction areas and estimated wire loads. Each row is the
+worst case over the corners tt (1.8 V, 27 C), ss_hot (1.71 V, 105 C, high R
+and C), ss_cold (1.71 V, -40 C, high R and C) and ff_cold (1.89 V, -40 C, low
+R and C). The noise figure is an estimate from .noise. signoff's own table
+marks these rows "on the schematic", because the limiter, comparator and bias
+are not drawn.
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| Transimpedance at 10 MHz | at least 78 dBOhm | 79.8 dBOhm | ff_cold | tia_ac |
-| Bandwidth | at least 175 MHz | 238.5 MHz | ss_hot | tia_ac |
+| Transimpedance at 10 MHz | at least 78 dBOhm | 79.82 dBOhm | ff_cold | tia_ac |
+| Bandwidth | at least 175 MHz | 235.9 MHz | ss_hot | tia_ac |
+| Bandwidth, core configuration | at least 175 MHz | 235.9 MHz | ss_hot | tia_ac |
 | Peaking | at most 1 dB | 0 dB | every corner | tia_ac |
-| Input noise to 300 MHz | at most 250 nA | 60.5 nA | ss_hot | tia_noise |
-| Phase margin of the TIA loop | at least 45 deg | 87.3 deg | ss_cold | tia_loop |
-| Settling after a 1 us supply ramp | at most 1000 ns | 241 ns | ss_cold | powerup |
+| Input noise to 300 MHz | at most 250 nA | 65.6 nA | ss_hot | tia_noise |
+| Phase margin of the TIA loop | at least 45 deg | 84.4 deg | ss_cold | tia_loop |
+| Settling after a 1 us supply ramp | at most 1000 ns | 319 ns | ss_cold | powerup |
 | Residual offset, 8 uA imbalance of both signs | at most 2 uA | 0.60 uA | ss_hot | cal |
-| Residual offset, 10 mismatch seeds at tt | at most 2 uA | 0.62 uA | seed 3 | cal |
+| Residual offset, 10 mismatch seeds at tt | at most 2 uA | 0.47 uA | seed 1 | cal |
 | Calibration time | at most 1000 ns | 475 ns | every corner | cal |
 | Residual offset, search 1 us after power-up | at most 2 uA | 0.18 uA | ss_cold | startup |
 | Bit errors over 254 bits of PRBS7 | 0 | 0 | every corner | prbs |
-| Eye at the limiter output | at least 300 mV | 697 mV | ff_cold | prbs |
+| Eye at the limiter output | at least 300 mV | 697.5 mV | ff_cold | prbs |
 | Supply current at tt | at most 5 mA | 0.94 mA | tt | prbs |
-| Bandwidth at tt (stretch) | at least 250 MHz | 269.7 MHz | tt | tia_ac |
+| Bandwidth at tt (stretch) | at least 250 MHz | 266.4 MHz | tt | tia_ac |
 
-The eye at tt is plotted below from `make sim` (schematic).
+The drawn core passes Magic DRC and the kit's KLayout deck with no error,
+matches its schematic in netgen, and holds the bandwidth row at every corner
+when extracted, so `signoff/core.toml` ends SIGNOFF PASS. The eye at tt is
+plotted below from `make sim` on the same commit, with the extracted core.
 
-![Eye at the limiter output, tt, schematic](doc/eye_tt.png)
+![Eye at the limiter output, tt, extracted core, from make sim](doc/eye_tt.png)
 
 The rows that are not measured yet (the model's agreement, the logic bench and
 the logic's flow) and the parts not built yet are listed in `signoff/pending`.
@@ -176,8 +184,12 @@ and gdstk) before any Python target runs. The last line of `signoff run` says
 whether the design is signed off, and only `SIGNOFF PASS` is a sign-off.
 `.ci/run` installs the Debian packages that the project uses, then runs
 `make test`, which draws the core, runs both sign-off configurations and
-prints the time of each bench after each run.
-CI_TIME_PLACEHOLDER
+prints, after each run, the time of each bench and how many of its runs had
+the extracted core.
+In a fresh clone of commit c84aa1b on 8 cores, `make test` took 4.4 minutes.
+The 52 ngspice runs of the receiver's sign-off took 1225 s of one-thread time
+(cal 771 s, prbs 197 s, startup 187 s, the rest 71 s), and the 4 runs of the
+core's sign-off 26 s.
 
 ## 6 Layout of the repository
 
