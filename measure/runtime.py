@@ -9,6 +9,15 @@ from collections import defaultdict
 from pathlib import Path
 
 
+def runs(out):
+    """Bench name and deck of every run under a sign-off output folder."""
+    spec = Path(out) / "spec"
+    decks = sorted(spec.glob("*/*/run.sp"))
+    if not decks:
+        raise FileNotFoundError(f"no bench runs under {spec}")
+    return [(deck.parent.parent.name, deck) for deck in decks]
+
+
 def bench_seconds(out):
     """Wall seconds of the ngspice runs of each bench, summed.
 
@@ -16,18 +25,14 @@ def bench_seconds(out):
     its log. Each run is one thread on a core of its own, so this is close
     to the processor time that the bench takes.
     """
-    spec = Path(out) / "spec"
     totals = defaultdict(float)
     counts = defaultdict(int)
-    for deck in sorted(spec.glob("*/*/run.sp")):
+    for bench, deck in runs(out):
         log = deck.with_name("run.log")
         if not log.exists():
             raise FileNotFoundError(f"{deck.parent} has a deck but no log")
-        bench = deck.parent.parent.name
         totals[bench] += max(0.0, log.stat().st_mtime - deck.stat().st_mtime)
         counts[bench] += 1
-    if not totals:
-        raise FileNotFoundError(f"no bench runs under {spec}")
     return totals, counts
 
 
@@ -38,13 +43,11 @@ def extracted_runs(out):
     the limiter, comparator and bias are not drawn, so this count shows which
     runs had the drawn core put back.
     """
-    spec = Path(out) / "spec"
     counts = defaultdict(int)
-    for deck in sorted(spec.glob("*/*/run.sp")):
+    for bench, deck in runs(out):
         cells = deck.with_name("cells.spice")
         if not cells.exists():
             raise FileNotFoundError(f"{deck.parent} has a deck but no cells.spice")
-        bench = deck.parent.parent.name
         counts[bench] += "extracted by Magic" in cells.read_text()
     return counts
 
