@@ -72,9 +72,12 @@ def unlabelled(block):
 # ----------------------------------------------------------------------
 
 def outer_pin(shapes, span):
-    """The array pin of a net farthest from the switch column's span."""
-    boxes = [box for layer, box in shapes if layer == "met2"
-             and box[3] - box[1] < 5]
+    """The array pin of a net farthest from the switch column's span.
+
+    Array pins outside the span keep their risers clear of the switch
+    column's, whatever the order of the tracks.
+    """
+    boxes = [box for layer, box in shapes if layer == "met2"]
     return max(boxes, key=lambda box: min(abs(centre_x(box) - span[0]),
                                           abs(centre_x(box) - span[1]))
                if not span[0] <= centre_x(box) <= span[1] else -1)
