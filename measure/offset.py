@@ -10,6 +10,17 @@ from .ac import MeasureError
 UNIT_STEP = 0.625e-6
 
 
+def _first_rise(v, scale):
+    """scale at the first rise of v through zero, interpolated linearly."""
+    if v[0] >= 0:
+        raise MeasureError("output is already positive where the ramp starts")
+    rising = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    if rising.size == 0:
+        raise MeasureError("output never crosses zero during the ramp")
+    k = rising[0]
+    return float(scale[k] + (scale[k + 1] - scale[k]) * (-v[k]) / (v[k + 1] - v[k]))
+
+
 def crossing_time(time, values, begin, end):
     """Time of the first rise of values through zero between begin and end."""
     time = np.asarray(time, dtype=float)
@@ -19,15 +30,7 @@ def crossing_time(time, values, begin, end):
     if begin < time[0] or end > time[-1]:
         raise MeasureError("record does not cover the ramp")
     window = (time >= begin) & (time <= end)
-    t = time[window]
-    v = values[window]
-    if v[0] >= 0:
-        raise MeasureError("output is already positive where the ramp starts")
-    rising = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
-    if rising.size == 0:
-        raise MeasureError("output never crosses zero during the ramp")
-    k = rising[0]
-    return float(t[k] + (t[k + 1] - t[k]) * (-v[k]) / (v[k + 1] - v[k]))
+    return _first_rise(values[window], time[window])
 
 
 def residual_or_bound(time, values, added, begin, end):
@@ -86,15 +89,7 @@ def crossing_current(time, values, added, begin, end, keep):
     pick = keep & (time >= begin) & (time <= end)
     if pick.sum() < 2:
         raise MeasureError("fewer than two kept samples on the ramp")
-    v = values[pick]
-    a = added[pick]
-    if v[0] >= 0:
-        raise MeasureError("values are already positive where the ramp starts")
-    rising = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
-    if rising.size == 0:
-        raise MeasureError("values never cross zero during the ramp")
-    k = rising[0]
-    return float(a[k] + (a[k + 1] - a[k]) * (-v[k]) / (v[k + 1] - v[k]))
+    return _first_rise(values[pick], added[pick])
 
 
 def offset_before(code, added):
