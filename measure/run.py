@@ -129,7 +129,7 @@ def mismatch(args):
     signoff("cal", "--corner", "tt", "--samples", str(args.seeds),
             "--out", str(out))
     print(f"{'seed':>4}  {'imbalance_ua':>12}  {'code':>4}  "
-          f"{'residual_ua':>11}  {'comparator_ua':>13}")
+          f"{'residual_signed_ua':>18}  {'comparator_ua':>13}")
     worst = 0.0
     for seed in range(1, args.seeds + 1):
         for folder in sample_runs(out, seed):
@@ -140,7 +140,7 @@ def mismatch(args):
                                  "since its residual lies beyond the ramp")
             worst = max(worst, figures["residual_ua"])
             print(f"{seed:>4}  {imbalance:>12.1f}  {int(figures['code']):>4}  "
-                  f"{figures['residual_signed_ua']:>11.3f}  "
+                  f"{figures['residual_signed_ua']:>18.3f}  "
                   f"{figures['comparator_ua']:>13.3f}")
     print(f"largest residual_ua = {worst:.4g}")
 
