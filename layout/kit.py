@@ -42,10 +42,8 @@ LABELS = {
     "met3": (70, 5,  16),
 }
 
-# least width and spacing of the routing layers
-WIDTH   = {"li": 0.17,   "met1": 0.14,  "met2": 0.14,   "met3": 0.30}
-SPACING = {"li": 0.17,   "met1": 0.14,  "met2": 0.14,   "met3": 0.30}
-AREA    = {"li": 0.0561, "met1": 0.083, "met2": 0.0676, "met3": 0.24}
+# least area of the routing layers
+AREA = {"li": 0.0561, "met1": 0.083, "met2": 0.0676, "met3": 0.24}
 
 # cut size, cut spacing, enclosure below and enclosure above of each cut
 CUTS = {
