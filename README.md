@@ -102,7 +102,8 @@ the logic's flow) and the parts not built yet are listed in `signoff/pending`.
 The core is drawn by `layout/core.py` with gdstk. Each device comes from
 Magic's own SKY130 generator, called once per size through `layout/kit.py`,
 and the scripts place, mirror and wire the results. The core measures
-106.5 um by 186.1 um (19,824 um2). The DAC's unit array is at the bottom, the
+106.5 um by 186.1 um (19,824 um2, core.area_um2 of
+`signoff run signoff/core.toml`, drawn layout). The DAC's unit array is at the bottom, the
 DAC's switch column above it and the TIA at the top, and the whole cell is
 mirror-symmetric about its vertical centre line except for single wires that
 cross it. It has one VSS, and every port is labelled on metal in the top cell.
