@@ -16,22 +16,23 @@ BUILD   := build
 TABLES  := $(BUILD)/tables
 RTL_OUT := $(BUILD)/rtl
 GDS     := $(BUILD)/gds/core.gds
+MODEL   := $(BUILD)/model/cielinkrx.osdi
 VENV    := $(BUILD)/venv
 PYTHON  := $(VENV)/bin/python
 
 # signoff's post scripts call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all tables size rtl stimulus gds layout sim cal mismatch crossed unit signoff test tools venv clean
+.PHONY: all tables size rtl stimulus gds layout model imbalance sim cal mismatch crossed logic flow datasheet unit signoff test tools venv clean
 
-all: $(BUILD)/size/sizes.spice rtl $(BUILD)/stimulus/prbs7.spice gds
+all: $(BUILD)/size/sizes.spice rtl $(BUILD)/stimulus/prbs7.spice gds $(MODEL)
 
 # ----------------------------------------------------------------------
 # Tools and Python environment
 # ----------------------------------------------------------------------
 
 tools: venv
-	@for tool in ngspice iverilog magic netgen $(SIGNOFF); do \
+	@for tool in ngspice iverilog magic netgen openvaf $(SIGNOFF); do \
 	  command -v $$tool >/dev/null 2>&1 || { echo "error: $$tool is not on PATH" >&2; exit 1; }; \
 	done
 
@@ -88,6 +89,20 @@ layout: gds
 	$(PYTHON) -m layout.plot $(GDS) doc/core_layout.png
 
 # ----------------------------------------------------------------------
+# Model
+# ----------------------------------------------------------------------
+
+$(MODEL): model/cielinkrx.va
+	mkdir -p $(dir $@)
+	openvaf model/cielinkrx.va -o $@
+
+model: all venv
+	$(PYTHON) -m measure.model fit --corner $(CORNER) --temp $(TEMP)
+
+imbalance: all venv
+	$(PYTHON) -m measure.imbalance
+
+# ----------------------------------------------------------------------
 # Simulation
 # ----------------------------------------------------------------------
 
@@ -104,14 +119,33 @@ crossed: all venv
 	$(PYTHON) -m measure.crossed
 
 # ----------------------------------------------------------------------
+# Logic bench and flow
+# ----------------------------------------------------------------------
+
+logic: venv
+	$(PYTHON) -m measure.logic --out $(BUILD)/logic
+
+flow: venv
+	$(PYTHON) -m measure.flow --out $(BUILD)/flow
+
+# ----------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------
+
+# The datasheet and the README's results come from the last sign-off run.
+datasheet: venv
+	@test -f $(BUILD)/signoff/cielinkrx/spec/values.csv || $(MAKE) signoff
+	$(PYTHON) -m measure.datasheet
 
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
+# The commit goes to a file, so that the datasheet can name the run.
 signoff: all
 	@mkdir -p $(BUILD)/logs
+	@commit=$$(git rev-parse --short HEAD) || exit 1; \
+	  git diff --quiet HEAD || commit=$$commit-dirty; \
+	  echo $$commit > $(BUILD)/logs/signoff_commit.txt
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  name=$$(basename $$config .toml); \

@@ -9,10 +9,10 @@ cielinkrx design failures
 
 Each note gives what failed, its cause and the fix. Notes 1 to 5 have figures
 from schematic simulations, and notes 6 to 8 say for each figure whether it
-comes from the schematic or the extracted core. A figure before a fix in notes
-1 to 5 comes from the block test deck that showed the failure during design,
-which is not kept in the project. A figure after a fix names the project bench
-that gives it.
+comes from the schematic or the extracted core. Notes 9 to 11 concern the model
+and logic benches. A figure before a fix in notes 1 to 5 comes from the block
+test deck that showed the failure during design, which is not kept in the
+project. A figure after a fix names the project bench that gives it.
 
 1 DAC cascode starved at the end codes
 ======================================
@@ -99,3 +99,30 @@ bench/headroom.spice now follow the extracted names. The copies read the same
 margin as the devices themselves on the schematic (68.0 mV at ss_cold,
 104.9 mV at ss_hot), and tests/test_headroom.py checks a copy against its
 device in ngspice.
+
+9 Logic lost in the model's own decks
+=====================================
+
+The model bench runs the search with the logic through d_cosim in decks that
+it writes itself, outside signoff. ngspice reads a deck in lower case, so the
+$ROOT in bench/logic.spice became $root, and d_cosim either could not open
+build/rtl/cal_sar.vvp or hung. The model bench now copies the calibration
+bench files into its run folder with the project's root written in, and
+treats d_cosim's "Unable to open" as a failed run.
+
+10 Model noise lost at an internal node
+=======================================
+
+A .noise output taken at the model's internal TIA drain nodes read zero with
+no warning, although OSDI white_noise sources reach .noise (a test resistor
+gave exactly 4kT/R). The model bench now takes the noise at OUTP minus OUTN
+and refers it to the input by the model's own gain at 10 MHz.
+
+11 Unknown outputs missed in the logic bench
+============================================
+
+Icarus misread $isunknown of a concatenation passed to a task, so a check of
+CODE, CAL_DONE and CAL_RANGE together did not see an X. The logic bench now
+uses the reduction XOR of the outputs, which is unknown for any X or Z bit.
+The reset test catches a reset assignment removed from a copy of the RTL
+(unknown_outputs = 45).

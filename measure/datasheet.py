@@ -1,0 +1,1050 @@
+# ----------------------------------------------------------------------
+# measure/datasheet.py
+# Datasheet and README results from a sign-off run
+# ----------------------------------------------------------------------
+
+import argparse
+import csv
+import json
+import re
+import sys
+import textwrap
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import ac, offset, post, prbs, runtime
+from .ac import MeasureError
+from .raw import RawFileError, find_plot, read_raw
+from .run import eye_plot
+
+RUN          = "build/signoff/cielinkrx"
+CORE_RUN     = "build/signoff/core"
+COMMIT_FILE  = "build/logs/signoff_commit.txt"
+RECORD       = "model/records/imbalance_tt.csv"
+CONFIG       = "signoff/cielinkrx.toml"
+CORE_CONFIG  = "signoff/core.toml"
+TEMPLATE     = "doc/datasheet.template.md"
+OUTPUT       = "doc/datasheet.md"
+README       = "README.md"
+FIXTURE      = "bench/fixture.spice"
+CLOCK        = "bench/clock.spice"
+STARTUP      = "bench/startup.spice"
+CALIBRATION  = "bench/calibration.spice"
+LOGIC        = "rtl/cal_sar.sv"
+LAYOUT_PLOT  = "core_layout.png"
+
+README_START = "<!-- results: written by make datasheet -->"
+README_END   = "<!-- end of results -->"
+
+RECORD_COLUMNS = ["imbalance_ua", "code", "cal_done", "cal_range", "residual_ua"]
+MODEL_BENCHES  = ("model", "logic", "flow")
+CAL_IMBALANCE  = 8.0
+FIGURE_SIZE    = (5, 3.4)
+FIGURE_DPI     = 100
+LINE_WIDTH     = 79
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+            "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+PLOT_NAMES = {
+    "tia_ac":   "datasheet_tia_ac.png",
+    "eye":      "datasheet_eye.png",
+    "cal":      "datasheet_cal.png",
+    "residual": "datasheet_residual.png",
+}
+
+
+class DatasheetError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------
+# Small readers
+# ----------------------------------------------------------------------
+
+def need(path, what):
+    path = Path(path)
+    if not path.exists():
+        raise DatasheetError(f"{what} {path} does not exist")
+    return path
+
+
+def read_text(path, what):
+    return need(path, what).read_text()
+
+
+def read_commit(path):
+    text = read_text(path, "commit file").strip()
+    if not re.fullmatch(r"[0-9a-f]{7,40}(-dirty)?", text):
+        raise DatasheetError(f"{path} holds {text!r}, not a short commit hash")
+    return text
+
+
+def listing(words):
+    words = list(words)
+    if len(words) < 2:
+        return "".join(words)
+    return f"{', '.join(words[:-1])} and {words[-1]}"
+
+
+def spice_number(text):
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?\w*",
+                         text.strip().lower())
+    if not found:
+        raise DatasheetError(f"{text!r} is not a SPICE number")
+    return float(found.group(1)) * SUFFIXES.get(found.group(2), 1.0)
+
+
+def element(text, name, source):
+    """Words of the first card of a SPICE element, without its name."""
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == name.lower():
+            return words[1:]
+    raise DatasheetError(f"{source} has no element {name}")
+
+
+def parameter(text, name, source):
+    found = re.search(rf"^\.param\s+{name}\s*=\s*(\S+)", text, re.M | re.I)
+    if not found:
+        raise DatasheetError(f"{source} has no .param {name}")
+    return found.group(1)
+
+
+# ----------------------------------------------------------------------
+# Configuration
+# ----------------------------------------------------------------------
+
+def merge(base, extra):
+    merged = dict(base)
+    for key, value in extra.items():
+        if isinstance(value, list) and isinstance(merged.get(key), list):
+            merged[key] = merged[key] + value
+        elif isinstance(value, dict) and isinstance(merged.get(key), dict):
+            merged[key] = merge(merged[key], value)
+        else:
+            merged[key] = value
+    return merged
+
+
+def load_config(path, root=Path(".")):
+    """A sign-off configuration with its include read in first."""
+    text = read_text(root / path, "configuration")
+    try:
+        config = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    include = config.pop("include", None)
+    if include:
+        config = merge(load_config(include, root), config)
+    return config
+
+
+# ----------------------------------------------------------------------
+# Specification rows
+# ----------------------------------------------------------------------
+
+@dataclass
+class Row:
+    name:    str
+    about:   str
+    bench:   str
+    figure:  str
+    unit:    str
+    limit:   str
+    worst:   str
+    where:   str
+    status:  str
+    corners: list
+    sense:   str
+    values:  dict = field(default_factory=dict)
+
+    @property
+    def measured(self):
+        return any(self.values.values())
+
+
+def read_values(path):
+    values = {}
+    with open(need(path, "values file"), newline="") as handle:
+        reader = csv.DictReader(handle)
+        expected = ["row", "where", "value", "unit", "netlist"]
+        if reader.fieldnames != expected:
+            raise DatasheetError(f"{path} has columns {reader.fieldnames}, "
+                                 f"not {expected}")
+        for line in reader:
+            try:
+                value = float(line["value"])
+            except ValueError:
+                raise DatasheetError(f"{path}: unreadable value "
+                                     f"{line['value']!r} of {line['row']}") from None
+            values.setdefault(line["row"], []).append((line["where"], value))
+    return values
+
+
+def read_table(path):
+    lines = [line for line in read_text(path, "spec table").splitlines()
+             if line.startswith("|")]
+    if len(lines) < 2:
+        raise DatasheetError(f"{path} holds no table")
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    for column in ("Row", "Limit", "Worst", "Unit", "Where", "Status"):
+        if column not in header:
+            raise DatasheetError(f"{path} has no column {column}")
+    rows = []
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) != len(header):
+            raise DatasheetError(f"{path}: unreadable line {line!r}")
+        rows.append(dict(zip(header, cells)))
+    return rows
+
+
+def clean_status(status):
+    """signoff's status without its netlist label, which the run folders replace."""
+    status = re.sub(r" on the [^()]+?(?=\s*\(|$)", "", status.strip())
+    return re.sub(r"\s*\((\w+)\)$", r", \1", status)
+
+
+def spec_rows(config, table, values):
+    """Rows of the configuration, with signoff's table and every value."""
+    corners = [corner["name"] for corner in config.get("corner", [])]
+    typical = [corner["name"] for corner in config.get("corner", [])
+               if corner.get("process") == "tt"]
+    specs = config.get("spec", [])
+    if not corners or not specs:
+        raise DatasheetError("the configuration has no corners or no spec rows")
+    if len(table) != len(specs):
+        raise DatasheetError(f"the run's table has {len(table)} rows and the "
+                             f"configuration {len(specs)}")
+    rows = []
+    for spec, line in zip(specs, table):
+        if line["Row"] != spec["about"]:
+            raise DatasheetError(f"the run's table holds {line['Row']!r} "
+                                 f"where the configuration has {spec['about']!r}")
+        sense = "max" if "max" in spec else "min" if "min" in spec else "none"
+        # A mismatch row runs its samples at the typical corner only.
+        held = spec.get("corners", typical if "samples" in spec else corners)
+        row = Row(spec["name"], spec["about"], spec["figure"].split(".")[0],
+                  spec["figure"], spec.get("unit", ""), line["Limit"],
+                  line["Worst"], line["Where"], clean_status(line["Status"]),
+                  held, sense)
+        for where, value in values.get(spec["name"], []):
+            corner = where.split()[0]
+            if corner not in corners:
+                raise DatasheetError(f"{spec['name']} has a value at {where!r}, "
+                                     "which is no corner")
+            row.values.setdefault(corner, []).append(value)
+        rows.append(row)
+    unknown = set(values) - {row.name for row in rows}
+    if unknown:
+        raise DatasheetError(f"values of rows that the configuration lacks: "
+                             f"{', '.join(sorted(unknown))}")
+    return rows
+
+
+def unmeasured_rows(config):
+    """Rows of a configuration whose run has no spec table at all."""
+    corners = [corner["name"] for corner in config.get("corner", [])]
+    rows = []
+    for spec in config.get("spec", []):
+        if "min" in spec:
+            limit, sense = f"at least {spec['min']:g}", "min"
+        elif "max" in spec:
+            limit, sense = f"at most {spec['max']:g}", "max"
+        else:
+            limit, sense = "no limit", "none"
+        rows.append(Row(spec["name"], spec["about"], spec["figure"].split(".")[0],
+                        spec["figure"], spec.get("unit", ""), limit, "", "",
+                        "not measured", spec.get("corners", corners), sense))
+    return rows
+
+
+def number(value):
+    if abs(value) >= 1e4:
+        return f"{value:.0f}"
+    return f"{value:.4g}"
+
+
+def worst_of(values, sense):
+    return min(values) if sense == "min" else max(values)
+
+
+def corner_cell(row, corner):
+    if corner in row.values:
+        return number(worst_of(row.values[corner], row.sense))
+    if corner in row.corners and row.measured:
+        return "not measured"
+    return ""
+
+
+def worst_cell(row):
+    return row.worst if row.measured else "not measured"
+
+
+def status_cell(row):
+    if row.measured or row.status.startswith("not measured"):
+        return row.status
+    return "not measured"
+
+
+def table_lines(header, body):
+    lines = ["| " + " | ".join(header) + " |",
+             "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(cells) + " |" for cells in body]
+    return lines
+
+
+def results_table(rows, corners):
+    header = ["Row", "Unit", "Limit", *corners, "Worst", "Where", "Status"]
+    body = [[row.about, row.unit, row.limit,
+             *[corner_cell(row, corner) for corner in corners],
+             worst_cell(row), row.where if row.measured else "",
+             status_cell(row)]
+            for row in rows]
+    return table_lines(header, body)
+
+
+def where_text(row):
+    every = [value for values in row.values.values() for value in values]
+    if len(row.values) > 1 and len(set(every)) == 1:
+        return "every corner"
+    return row.where
+
+
+def readme_table(rows):
+    body = []
+    for row in rows:
+        unit = f" {row.unit}" if row.unit else ""
+        limit = row.limit if row.limit == "no limit" else f"{row.limit}{unit}"
+        if "stretch" in row.status:
+            limit = f"{limit} (stretch)"
+        if row.measured:
+            body.append([row.about, limit, f"{row.worst}{unit}",
+                         where_text(row), row.bench])
+        else:
+            body.append([row.about, limit, "not measured", "", row.bench])
+    return table_lines(["Row", "Limit", "Worst", "Where", "Bench"], body)
+
+
+# ----------------------------------------------------------------------
+# Netlists of the runs
+# ----------------------------------------------------------------------
+
+def core_netlists(run):
+    """Runs of each bench and how many of them had the extracted core."""
+    try:
+        totals = {}
+        for bench, _ in runtime.runs(run):
+            totals[bench] = totals.get(bench, 0) + 1
+        return totals, dict(runtime.extracted_runs(run))
+    except FileNotFoundError as error:
+        raise DatasheetError(str(error)) from None
+
+
+def core_label(bench, totals, extracted):
+    count, done = totals.get(bench, 0), extracted.get(bench, 0)
+    if count == 0:
+        raise DatasheetError(f"the run has no runs of bench {bench}")
+    if done == count:
+        return "extracted core"
+    if done == 0:
+        return "schematic core"
+    return f"core extracted in {done} of {count} runs"
+
+
+def netlist_sentence(totals, extracted):
+    count, done = sum(totals.values()), sum(extracted.values())
+    if done == count:
+        return (f"In all {count} runs of this sign-off run the core is the "
+                "netlist extracted from its layout, and the limiter, comparator "
+                "and bias are schematics, although signoff's own table marks "
+                "every row as on the schematic.")
+    mixed = ", ".join(f"{bench} {extracted.get(bench, 0)} of {totals[bench]}"
+                      for bench in sorted(totals)
+                      if extracted.get(bench, 0) != totals[bench])
+    return (f"The core is the netlist extracted from its layout in {done} of "
+            f"the {count} runs of this sign-off run and a schematic in the "
+            f"others ({mixed}), and the limiter, comparator and bias are "
+            "schematics in every run.")
+
+
+# ----------------------------------------------------------------------
+# Core run
+# ----------------------------------------------------------------------
+
+def read_report(run):
+    try:
+        return json.loads(read_text(Path(run) / "report.json", "report"))
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{run}/report.json: {error}") from None
+
+
+def check_text(report, name):
+    check = report.get("checks", {}).get(name)
+    if check is None:
+        return "not run"
+    items = "; ".join(item["text"] for item in check.get("items", []))
+    return f"{check['status']}, {items}" if items else check["status"]
+
+
+def shared_inputs(report, other):
+    """Committed files that both runs read, and those that differ."""
+    mine, theirs = report.get("inputs", {}), other.get("inputs", {})
+    shared = [name for name in mine
+              if name in theirs and not name.startswith("build/")]
+    return shared, [name for name in shared if mine[name] != theirs[name]]
+
+
+def core_section(core_run, core_config, receiver_report, corners):
+    report = read_report(core_run)
+    area = report.get("figures", {}).get("core.area_um2")
+    if area is None:
+        raise DatasheetError(f"{core_run}/report.json has no core.area_um2")
+    skipped = report.get("not_run", [])
+    intro = [f"The core's own sign-off run ended {report['verdict']}."]
+    if skipped:
+        intro.append(f"It did not run {listing(skipped)}.")
+    shared, differ = shared_inputs(report, receiver_report)
+    if differ:
+        intro.append(f"It read other versions of {listing(differ)} than the "
+                     "receiver's run.")
+    elif shared:
+        intro.append("It read the same schematic files as the receiver's run.")
+    intro.append("Its checks and rows are listed below.")
+
+    body = [["Area of the drawn core (core.area_um2)", f"{area:.0f} um2"],
+            ["Magic DRC and the kit's KLayout deck", check_text(report, "drc")],
+            ["LVS in netgen", check_text(report, "lvs")]]
+    if "spec" in skipped:
+        rows = unmeasured_rows(core_config)
+        for row in rows:
+            body.append([row.about, "not measured, the core's run did not "
+                         "run its spec rows"])
+    else:
+        spec = Path(core_run) / "spec"
+        rows = spec_rows(core_config, read_table(spec / "table.md"),
+                         read_values(spec / "values.csv"))
+        totals, extracted = core_netlists(core_run)
+        for row in rows:
+            if not row.measured:
+                body.append([row.about, "not measured"])
+                continue
+            cells = ", ".join(f"{corner} {corner_cell(row, corner)}"
+                              for corner in corners if corner in row.values)
+            label = core_label(row.bench, totals, extracted)
+            body.append([row.about, f"{row.status}, worst {row.worst} "
+                         f"{row.unit} at {row.where} ({cells} {row.unit}), "
+                         f"{label}"])
+    return " ".join(intro), table_lines(["Check", "Result"], body), rows
+
+
+# ----------------------------------------------------------------------
+# Model record
+# ----------------------------------------------------------------------
+
+@dataclass
+class Record:
+    description: str
+    commit:      str
+    imbalance:   np.ndarray
+    code:        np.ndarray
+    cal_done:    np.ndarray
+    cal_range:   np.ndarray
+    residual:    np.ndarray
+
+
+def read_record(path):
+    lines = read_text(path, "model record").splitlines()
+    found = re.fullmatch(r"# (.+), made by make imbalance from commit (\S+)",
+                         lines[0] if lines else "")
+    if not found:
+        raise DatasheetError(f"{path} does not begin with '# <description>, "
+                             "made by make imbalance from commit <hash>'")
+    reader = csv.reader(lines[1:])
+    header = next(reader, None)
+    if header != RECORD_COLUMNS:
+        raise DatasheetError(f"{path} has columns {header}, not {RECORD_COLUMNS}")
+    try:
+        table = np.array([[float(cell) for cell in line]
+                          for line in reader if line], dtype=float)
+    except ValueError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != len(RECORD_COLUMNS):
+        raise DatasheetError(f"{path} holds fewer than two complete lines")
+    flags = table[:, 2:4]
+    if not np.all((flags == 0) | (flags == 1)):
+        raise DatasheetError(f"{path}: cal_done and cal_range must be 0 or 1")
+    return Record(found.group(1), found.group(2), *table.T)
+
+
+# ----------------------------------------------------------------------
+# Plots
+# ----------------------------------------------------------------------
+
+def figure():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
+def transient(raw):
+    try:
+        return find_plot(read_raw(raw), "Transient")
+    except RawFileError as error:
+        raise DatasheetError(f"{raw}: {error}") from None
+
+
+def tia_ac_plot(raws, png, title):
+    """Differential transimpedance of each corner, raws by corner name."""
+    plt = figure()
+    from matplotlib import ticker
+    fig, axes = plt.subplots(figsize=FIGURE_SIZE, dpi=FIGURE_DPI)
+    for corner, raw in raws.items():
+        try:
+            plot = find_plot(read_raw(raw), "AC")
+            freq, zt = post.transimpedance(plot, "v(xdut.tiap)", "v(xdut.tian)")
+            gain = ac.db(zt)
+        except (RawFileError, MeasureError) as error:
+            plt.close(fig)
+            raise DatasheetError(f"{raw}: {error}") from None
+        axes.semilogx(freq, gain, linewidth=1, label=corner)
+    axes.xaxis.set_major_formatter(ticker.EngFormatter(sep=""))
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("transimpedance (dBOhm)")
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(png)
+    plt.close(fig)
+
+
+def code_trace(record):
+    half = record["cal_en"].real.max() / 2
+    bits = [record[f"code{bit}"].real for bit in range(7)]
+    return np.array([offset.code_from_levels(levels, half)
+                     for levels in zip(*bits)])
+
+
+def cal_plot(raw, png, title):
+    record = transient(raw)
+    try:
+        time = record.scale.real * 1e9
+        code = code_trace(record)
+        output = (record["outp"] - record["outn"]).real * 1e3
+        enable = record["cal_en"].real
+        done = record["cal_done"].real
+    except RawFileError as error:
+        raise DatasheetError(f"{raw}: {error}") from None
+    plt = figure()
+    fig, (top, middle, bottom) = plt.subplots(3, 1, sharex=True,
+                                              figsize=FIGURE_SIZE, dpi=FIGURE_DPI)
+    top.plot(time, output, linewidth=0.6)
+    top.set_ylabel("OUTP - OUTN\n(mV)", fontsize=8)
+    middle.step(time, code, where="post", linewidth=0.8)
+    middle.set_ylabel("CODE", fontsize=8)
+    bottom.plot(time, enable, linewidth=0.8, label="CAL_EN")
+    bottom.plot(time, done, linewidth=0.8, label="CAL_DONE")
+    bottom.set_ylabel("level (V)", fontsize=8)
+    bottom.set_xlabel("time (ns)")
+    bottom.legend(fontsize=7, loc="center right")
+    top.set_title(title, fontsize=9)
+    for axes in (top, middle, bottom):
+        axes.tick_params(labelsize=7)
+        axes.grid(True, linewidth=0.3)
+    fig.tight_layout()
+    fig.savefig(png)
+    plt.close(fig)
+
+
+def residual_plot(record, png, title):
+    plt = figure()
+    fig, axes = plt.subplots(figsize=FIGURE_SIZE, dpi=FIGURE_DPI)
+    inside = record.cal_range == 0
+    axes.plot(record.imbalance[inside], record.residual[inside], "o",
+              markersize=3, label="CAL_RANGE low")
+    axes.plot(record.imbalance[~inside], record.residual[~inside], "x",
+              color="tab:red", markersize=5, label="CAL_RANGE high")
+    unfinished = record.cal_done == 0
+    if unfinished.any():
+        axes.plot(record.imbalance[unfinished], record.residual[unfinished],
+                  "s", markerfacecolor="none", color="black", markersize=6,
+                  label="CAL_DONE low")
+    axes.set_xlabel("photodiode imbalance (uA)")
+    axes.set_ylabel("residual offset (uA)")
+    axes.set_title(textwrap.fill(title, 70), fontsize=8)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(png)
+    plt.close(fig)
+
+
+def eye_run_plot(raw, png, title):
+    try:
+        eye_plot(raw, png, title)
+    except (RawFileError, MeasureError) as error:
+        raise DatasheetError(f"{raw}: {error}") from None
+
+
+def nearest_cal_run(run, corner="tt", target=CAL_IMBALANCE):
+    found = []
+    for folder in (Path(run) / "spec" / "cal").glob(f"{corner}_imbalance_ua_*"):
+        match = re.fullmatch(rf"{corner}_imbalance_ua_(-?[\d.]+)", folder.name)
+        if match:
+            found.append((abs(float(match.group(1)) - target),
+                          -float(match.group(1)), folder))
+    if not found:
+        raise DatasheetError(f"{run} has no cal run at {corner}")
+    _, negative, folder = min(found)
+    return folder, -negative
+
+
+# ----------------------------------------------------------------------
+# Bench conditions
+# ----------------------------------------------------------------------
+
+def engineering(value, unit):
+    for scale, prefix in ((1e9, "G"), (1e6, "M"), (1e3, "k"), (1, ""),
+                          (1e-3, "m"), (1e-6, "u"), (1e-9, "n"),
+                          (1e-12, "p"), (1e-15, "f")):
+        if abs(value) >= scale * 0.999:
+            return f"{value / scale:.4g} {prefix}{unit}"
+    return f"{value:.4g} {unit}"
+
+
+@dataclass
+class Bench:
+    photodiode_farad:  float
+    photocurrent:      float
+    reference:         float
+    reference_farad:   float
+    load_farad:        float
+    clock_hz:          float
+    clock_ohm:         float
+    clock_edge:        float
+    enable_delay:      float
+
+
+def bench_conditions(root=Path(".")):
+    fixture = read_text(root / FIXTURE, "fixture")
+    clock = read_text(root / CLOCK, "clock")
+    startup = read_text(root / STARTUP, "start-up bench")
+    calibration = read_text(root / CALIBRATION, "calibration bench")
+
+    # Enable delay is enable_rise, begin plus its offset, less the ramp end.
+    found = re.search(r"\.param\s+enable_rise\s*=\s*\{begin\s*\+\s*(\S+)\}",
+                      calibration, re.I)
+    if not found:
+        raise DatasheetError(f"{CALIBRATION} has no enable_rise after begin")
+    ramp = element(startup, "vdd", STARTUP)
+    ramp_end = re.findall(r"([\d.]+[a-z]*)\s+\{vdd\}", " ".join(ramp))
+    if not ramp_end:
+        raise DatasheetError(f"{STARTUP}: the supply ramp has no end point")
+    enable = (spice_number(parameter(startup, "begin", STARTUP))
+              + spice_number(found.group(1)) - spice_number(ramp_end[-1]))
+
+    pulse = " ".join(element(clock, "vclock", CLOCK))
+    period = re.search(r"pulse\((.*)\)", pulse, re.I)
+    if not period:
+        raise DatasheetError(f"{CLOCK}: vclock is not a pulse")
+    return Bench(
+        photodiode_farad = spice_number(element(fixture, "cphotop", FIXTURE)[2]),
+        photocurrent     = spice_number(parameter(fixture, "photocurrent", FIXTURE)),
+        reference        = spice_number(element(fixture, "iref", FIXTURE)[-1]),
+        reference_farad  = spice_number(element(fixture, "creference", FIXTURE)[2]),
+        load_farad       = spice_number(element(fixture, "cloadp", FIXTURE)[2]),
+        clock_hz         = 1 / spice_number(period.group(1).split()[-1]),
+        clock_ohm        = spice_number(element(clock, "rclock", CLOCK)[2]),
+        clock_edge       = spice_number(parameter(clock, "clock_edge", CLOCK)),
+        enable_delay     = enable,
+    )
+
+
+def conditions_table(bench):
+    body = [
+        ["Photodiode capacitance, each, cathode at VDD",
+         engineering(bench.photodiode_farad, "F")],
+        ["Mean photocurrent, each photodiode",
+         engineering(bench.photocurrent, "A")],
+        ["Reference current into IREF",
+         f"{engineering(bench.reference, 'A')}, with "
+         f"{engineering(bench.reference_farad, 'F')} on IREF"],
+        ["Load on OUTP and on OUTN", engineering(bench.load_farad, "F")],
+        ["Clock CLK", f"{engineering(bench.clock_hz, 'Hz')} through "
+         f"{engineering(bench.clock_ohm, 'Ohm')}, "
+         f"{engineering(bench.clock_edge, 's')} edges"],
+        ["Data of the PRBS bench", f"{prbs.BITS} bits of PRBS7 at "
+         f"{engineering(1 / prbs.PERIOD, 'b/s')}, "
+         f"{engineering(prbs.SWING, 'A')} peak to peak differential, "
+         f"{engineering(prbs.EDGE, 's')} edges"],
+    ]
+    return table_lines(["Condition", "Value"], body)
+
+
+def corners_table(config):
+    body = []
+    for corner in config["corner"]:
+        body.append([corner["name"], corner["process"], f"{corner['vdd']:g}",
+                     f"{corner['temp']:g}", corner.get("res", "typical"),
+                     corner.get("cap", "typical")])
+    return table_lines(["Corner", "Process", "Supply (V)", "Temperature (C)",
+                        "R", "C"], body)
+
+
+def logic_codes(root=Path(".")):
+    text = read_text(root / LOGIC, "logic")
+    codes = {}
+    for name in ("CODE_MIDDLE", "CODE_HIGH"):
+        found = re.search(rf"{name}\s*=\s*(\d+)'b([01]+)", text)
+        if not found:
+            raise DatasheetError(f"{LOGIC} has no {name}")
+        codes[name] = (int(found.group(1)), int(found.group(2), 2))
+    return codes
+
+
+# ----------------------------------------------------------------------
+# Supply current
+# ----------------------------------------------------------------------
+
+def supply_sources(deck):
+    """Current sources on VDD and the other sources of a flattened deck."""
+    on_supply, others, logic = [], [], False
+    for line in read_text(deck, "deck").splitlines():
+        words = line.split()
+        if not words or words[0].startswith((".", "*", "+")):
+            continue
+        name = words[0].lower()
+        if name[0] == "i" and "vdd" in (words[1].lower(), words[2].lower()):
+            on_supply.append(name)
+        elif name[0] == "v" and name != "vdd":
+            others.append(name)
+        elif name[0] == "a":
+            logic = True
+    return on_supply, others, logic
+
+
+def supply_section(run, rows, bench):
+    row = next((row for row in rows if row.name == "supply_current"), None)
+    if row is None:
+        raise DatasheetError("the configuration has no supply_current row")
+    if not row.measured:
+        value = "is not measured in this run"
+    else:
+        corner = next(iter(row.values))
+        value = (f"is {number(worst_of(row.values[corner], row.sense))} "
+                 f"{row.unit} at {corner} in this run")
+    on_supply, others, logic = supply_sources(
+        Path(run) / "spec" / "prbs" / "tt" / "run.sp")
+    mean = 2 * bench.photocurrent + bench.reference
+    text = [f"The supply current is the mean current of the source vdd over "
+            f"the {prbs.BITS} bits of the PRBS bench, and {value}."]
+    text.append(f"That bench connects the current sources "
+                f"{listing(on_supply)} to VDD, so the figure includes both "
+                f"mean photocurrents and IREF, "
+                f"{engineering(mean, 'A')} in all, while the data currents of "
+                "the two photodiodes cancel in the sum.")
+    unpowered = (f"The sources {listing(others)} drive the clock and the "
+                 "control inputs from outside VDD")
+    if logic:
+        unpowered += ", and the logic runs in d_cosim"
+    text.append(unpowered + ", so none of their current is counted.")
+    return " ".join(text)
+
+
+# ----------------------------------------------------------------------
+# Document
+# ----------------------------------------------------------------------
+
+def readme_block(text, heading, what):
+    """Text of a README section, from its heading to the next one."""
+    found = re.search(rf"^## {re.escape(heading)}\n(.*?)(?=^## |\Z)", text,
+                      re.M | re.S)
+    if not found:
+        raise DatasheetError(f"{README} has no section '{heading}' for the {what}")
+    return found.group(1)
+
+
+def readme_parts(text):
+    design = readme_block(text, "1 Design", "block diagram")
+    diagram = re.search(r"^```\n.*?^```$", design, re.M | re.S)
+    if not diagram:
+        raise DatasheetError(f"{README} section 1 has no diagram")
+    operation = readme_block(text, "4 Operation", "port table")
+    pins = re.search(r"^\| Port \|.*?(?=\n\n|\Z)", operation, re.M | re.S)
+    if not pins:
+        raise DatasheetError(f"{README} section 4 has no port table")
+    return diagram.group(0), pins.group(0)
+
+
+def rewrite_readme(text, block):
+    """README with its results block between the markers replaced."""
+    start = text.find(README_START)
+    end = text.find(README_END)
+    if start < 0 or end < 0:
+        missing = README_START if start < 0 else README_END
+        raise DatasheetError(f"README has no marker {missing}")
+    if end < start:
+        raise DatasheetError("README's end of results comes before its start")
+    head = text[:start + len(README_START)]
+    return f"{head}\n\n{block.strip()}\n\n{text[end:]}"
+
+
+def render(template, fields):
+    def fill(match):
+        name = match.group(1)
+        if name not in fields:
+            raise DatasheetError(f"the template's placeholder {name} has no value")
+        return str(fields[name])
+    return re.sub(r"\{\{(\w+)\}\}", fill, template)
+
+
+def calibration_sentence(rows):
+    row = next((row for row in rows if row.name == "calibration_time"), None)
+    if row is None or not row.measured:
+        return "The calibration time is not measured in this run."
+    every = sorted({value for values in row.values.values() for value in values})
+    if len(every) == 1:
+        return (f"A search took {number(every[0])} {row.unit} from CAL_EN in "
+                "every calibration run of the sign-off run.")
+    return (f"A search took from {number(every[0])} to {number(every[-1])} "
+            f"{row.unit} from CAL_EN in the calibration runs of the sign-off run.")
+
+
+def results_notes(rows, corners):
+    notes = ["Where a corner holds several runs (both imbalance signs or the "
+             "mismatch samples), its cell shows the worst of them, or the "
+             "largest for a row without a limit."]
+    if any(set(row.corners) != set(corners) for row in rows):
+        notes.append("A blank cell is a corner at which the specification "
+                     "does not set the row.")
+    if any(not row.measured for row in rows):
+        notes.append("A row with no value in this run is marked not measured.")
+    return " ".join(notes)
+
+
+def model_section(rows, corners, record_caption):
+    chosen = [row for row in rows if row.bench in MODEL_BENCHES]
+    text = ["The rows of the Verilog-A model and of the logic are listed below "
+            "with the figure that each bench prints and its value at each "
+            "corner."]
+    body = [[row.about, row.figure,
+             *[corner_cell(row, corner) if row.measured else
+               ("not measured" if corner in row.corners else "")
+               for corner in corners]]
+            for row in chosen]
+    lines = [" ".join(text), "", *table_lines(["Row", "Figure", *corners], body), ""]
+    notes = []
+    if any(row.name == "sensitivity" for row in chosen):
+        notes.append("The sensitivity is an estimate from the model's noise "
+                     "and has no limit.")
+    single = [row.about for row in chosen if row.bench != "model"
+              and len(row.corners) == 1]
+    if single:
+        notes.append("The rows of the logic are set at tt alone, since no "
+                     "transistor corner applies to them.")
+    missing = [row for row in chosen if not row.measured]
+    if len(missing) == len(chosen):
+        notes.append("No row of the model or the logic holds a value in this run.")
+    notes.append(f"The residual offset over the imbalance sweep in section 7 "
+                 f"comes from {record_caption}.")
+    lines.append(" ".join(notes))
+    return "\n".join(lines)
+
+
+def plot_caption(index, text, png):
+    return f"![Figure {index}]({png})\n\n*Figure {index}. {text}*"
+
+
+def wrap_paragraphs(text, width=LINE_WIDTH):
+    """Text with its plain paragraphs filled, tables, code and images kept."""
+    blocks, fenced = [], False
+    for block in text.split("\n\n"):
+        fences = block.count("```")
+        plain = (not fenced and fences == 0
+                 and not block.lstrip().startswith(("|", "#", "!", "<!--")))
+        if fences % 2:
+            fenced = not fenced
+        blocks.append(textwrap.fill(" ".join(block.split()), width,
+                                    break_on_hyphens=False)
+                      if plain and block.strip() else block)
+    return "\n\n".join(blocks)
+
+
+# ----------------------------------------------------------------------
+# Generator
+# ----------------------------------------------------------------------
+
+def readme_results(source, config, args, totals, extracted, rows):
+    corner_words = listing(
+        f"{corner['name']} ({corner['vdd']:g} V, {corner['temp']:g} C"
+        + (f", {corner['res']} R and {corner['cap']} C" if "res" in corner else "")
+        + ")" for corner in config["corner"])
+    return wrap_paragraphs("\n".join([
+        f"The table below is written by `make datasheet` from the {source}, "
+        f"which ran `signoff run {args.config}` and "
+        f"`signoff run {args.core_config}`. "
+        + netlist_sentence(totals, extracted)
+        + f" Each row is the worst case over the corners {corner_words}, and "
+        "the datasheet gives every corner's value.",
+        "",
+        *readme_table(rows),
+    ]))
+
+
+def make_plots(run, folder, rows, corners, totals, extracted, record, commit):
+    """Plots of the run and the record, and their captions."""
+    spec = run / "spec"
+    source = f"sign-off run of commit {commit}"
+    layout = need(folder / LAYOUT_PLOT, "layout plot")
+
+    # TIA response
+    tia_label = core_label("tia_ac", totals, extracted)
+    raws = {corner: need(spec / "tia_ac" / corner / "tia_ac.raw", "raw file")
+            for corner in corners}
+    tia_ac_plot(raws, folder / PLOT_NAMES["tia_ac"],
+                f"TIA at four corners, {tia_label}, {commit}")
+
+    # Eye at the worst corner
+    eye_row = next((row for row in rows if row.name == "eye_height"), None)
+    if eye_row is None or not eye_row.measured:
+        raise DatasheetError("the run has no eye_height value for the eye plot")
+    eye_corner = eye_row.where.split()[0]
+    eye_label = core_label("prbs", totals, extracted)
+    eye_run_plot(need(spec / "prbs" / eye_corner / "prbs.raw", "raw file"),
+                 folder / PLOT_NAMES["eye"],
+                 f"Eye at {eye_corner}, {eye_label}, {commit}")
+
+    # Calibration transient
+    cal_folder, imbalance = nearest_cal_run(run)
+    cal_label = core_label("cal", totals, extracted)
+    cal_plot(need(cal_folder / "cal.raw", "raw file"), folder / PLOT_NAMES["cal"],
+             f"Calibration at tt, {imbalance:g} uA imbalance, {cal_label}, {commit}")
+
+    # Imbalance sweep of the model
+    residual_plot(record, folder / PLOT_NAMES["residual"],
+                  f"{record.description}, model with the logic, "
+                  f"make imbalance {record.commit}")
+
+    return [
+        plot_caption(1, f"Differential transimpedance at the TIA drains at "
+                     f"the four corners, {tia_label}, from the {source}.",
+                     PLOT_NAMES["tia_ac"]),
+        plot_caption(2, f"Eye at the limiter output at {eye_corner}, the "
+                     f"corner of the smallest eye, {eye_label}, from the "
+                     f"{source}.", PLOT_NAMES["eye"]),
+        plot_caption(3, f"Search at tt with {imbalance:g} uA of imbalance, "
+                     f"then the added-current ramp that reads the residual "
+                     f"offset, {cal_label}, from the {source}.",
+                     PLOT_NAMES["cal"]),
+        plot_caption(4, f"Residual offset over the imbalance sweep at tt, "
+                     f"with crosses where CAL_RANGE is high"
+                     + (" and squares where CAL_DONE stayed low"
+                        if (record.cal_done == 0).any() else "")
+                     + ", from "
+                     f"{record_source(record)}.", PLOT_NAMES["residual"]),
+        plot_caption(5, "Core layout, drawn, from make layout.", layout.name),
+    ]
+
+
+def record_source(record):
+    return (f"make imbalance of commit {record.commit}, Verilog-A model with "
+            f"the logic ({record.description})")
+
+
+def generate(args):
+    root = Path(".")
+    run = Path(args.run)
+    if not run.is_dir():
+        raise DatasheetError(f"run folder {run} does not exist")
+
+    # Inputs
+    commit = read_commit(args.commit_file)
+    config = load_config(args.config)
+    corners = [corner["name"] for corner in config["corner"]]
+    spec = run / "spec"
+    rows = spec_rows(config, read_table(spec / "table.md"),
+                     read_values(spec / "values.csv"))
+    receiver_report = read_report(run)
+    core_intro, core_table, core_rows = core_section(
+        args.core, load_config(args.core_config), receiver_report, corners)
+    record = read_record(args.imbalance)
+    totals, extracted = core_netlists(run)
+    bench = bench_conditions(root)
+    codes = logic_codes(root)
+    readme_text = read_text(args.readme, "README")
+    diagram, pins = readme_parts(readme_text)
+    source = f"sign-off run of commit {commit}"
+    readme = rewrite_readme(readme_text, readme_results(
+        source, config, args, totals, extracted, rows + core_rows))
+
+    out = Path(args.out)
+    figures = make_plots(run, out.parent, rows, corners, totals, extracted,
+                         record, commit)
+
+    # Document
+    vdd = [corner["vdd"] for corner in config["corner"]]
+    temp = [corner["temp"] for corner in config["corner"]]
+    fields = {
+        "note":             f"Generated by `make datasheet` from the {source}. "
+                            "Do not edit this file by hand.",
+        "bit_rate_mbps":    f"{1 / prbs.PERIOD / 1e6:g}",
+        "vdd_low":          f"{min(vdd):g}",
+        "vdd_high":         f"{max(vdd):g}",
+        "temp_low":         f"{min(temp):g}",
+        "temp_high":        f"{max(temp):g}",
+        "code_bits":        codes["CODE_MIDDLE"][0],
+        "code_middle":      codes["CODE_MIDDLE"][1],
+        "code_high":        codes["CODE_HIGH"][1],
+        "enable_delay_us":  f"{bench.enable_delay * 1e6:.3g}",
+        "calibration_time": calibration_sentence(rows),
+        "diagram":          diagram,
+        "pins":             pins,
+        "corners":          "\n".join(corners_table(config)),
+        "conditions":       "\n".join(conditions_table(bench)),
+        "netlists":         f"The receiver's sign-off run ended "
+                            f"{receiver_report['verdict']}. "
+                            + netlist_sentence(totals, extracted),
+        "results_notes":    results_notes(rows, corners),
+        "results":          "\n".join(results_table(rows, corners)),
+        "core_intro":       core_intro,
+        "core":             "\n".join(core_table),
+        "plots":            "\n\n".join(figures),
+        "supply":           supply_section(run, rows, bench),
+        "model":            model_section(rows, corners, record_source(record)),
+    }
+    document = wrap_paragraphs(render(read_text(args.template, "template"),
+                                      fields))
+    out.write_text(document)
+    Path(args.readme).write_text(readme)
+    return out
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="datasheet from a sign-off run")
+    parser.add_argument("--run",          default=RUN)
+    parser.add_argument("--core",         default=CORE_RUN)
+    parser.add_argument("--commit-file",  default=COMMIT_FILE)
+    parser.add_argument("--imbalance",    default=RECORD)
+    parser.add_argument("--config",       default=CONFIG)
+    parser.add_argument("--core-config",  default=CORE_CONFIG)
+    parser.add_argument("--template",     default=TEMPLATE)
+    parser.add_argument("--out",          default=OUTPUT)
+    parser.add_argument("--readme",       default=README)
+    args = parser.parse_args(argv)
+    try:
+        out = generate(args)
+    except DatasheetError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"datasheet: {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

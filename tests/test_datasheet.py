@@ -1,0 +1,195 @@
+# ----------------------------------------------------------------------
+# tests/test_datasheet.py
+# Datasheet tables, README rewrite and failing inputs
+# ----------------------------------------------------------------------
+
+import shutil
+from argparse import Namespace
+from pathlib import Path
+
+import pytest
+
+from measure import datasheet
+from measure.datasheet import DatasheetError
+
+ROOT    = Path(__file__).parents[1]
+CASES   = Path(__file__).parent / "cases"
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+
+
+def case_rows():
+    config = datasheet.load_config("tests/cases/datasheet_config.toml", ROOT)
+    table = datasheet.read_table(CASES / "datasheet_table.md")
+    values = datasheet.read_values(CASES / "datasheet_values.csv")
+    return datasheet.spec_rows(config, table, values)
+
+
+def cells(lines, about):
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    for line in lines[2:]:
+        row = [cell.strip() for cell in line.strip("|").split("|")]
+        if row[0] == about:
+            return dict(zip(header, row))
+    raise AssertionError(f"no row {about!r}")
+
+
+# ----------------------------------------------------------------------
+# Values table
+# ----------------------------------------------------------------------
+
+def test_config_reads_its_include():
+    config = datasheet.load_config("tests/cases/datasheet_config.toml", ROOT)
+    assert [corner["name"] for corner in config["corner"]] == CORNERS
+    assert config["spec"][-1]["name"] == "startup_residual_offset"
+
+
+def test_every_corner_is_a_column():
+    lines = datasheet.results_table(case_rows(), CORNERS)
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    assert header[3:7] == CORNERS
+    bandwidth = cells(lines, "TIA -3 dB bandwidth")
+    assert [bandwidth[corner] for corner in CORNERS] == ["266.4", "235.9",
+                                                         "298.7", "291.4"]
+    assert bandwidth["Worst"] == "235.9"
+    assert bandwidth["Status"] == "met"
+
+
+def test_corner_shows_worst_of_its_runs():
+    lines = datasheet.results_table(case_rows(), CORNERS)
+    residual = cells(lines, "Input-referred offset after calibration")
+    assert residual["tt"] == "0.5669"
+    assert residual["ss_cold"] == "0.4104"
+
+
+def test_row_without_value_is_not_measured():
+    lines = datasheet.results_table(case_rows(), CORNERS)
+    model = cells(lines, "Model bandwidth against the transistors")
+    assert model["Worst"] == "not measured"
+    assert model["Status"] == "not measured"
+
+
+def test_typical_rows_leave_other_corners_blank():
+    lines = datasheet.results_table(case_rows(), CORNERS)
+    for about in ("Supply current",
+                  "Input-referred offset after calibration, mismatch run"):
+        row = cells(lines, about)
+        assert row["tt"] != ""
+        assert [row[corner] for corner in CORNERS[1:]] == ["", "", ""]
+
+
+def test_table_must_match_configuration():
+    config = datasheet.load_config("tests/cases/datasheet_config.toml", ROOT)
+    table = datasheet.read_table(CASES / "datasheet_table.md")
+    values = datasheet.read_values(CASES / "datasheet_values.csv")
+    with pytest.raises(DatasheetError, match="rows"):
+        datasheet.spec_rows(config, table[:-1], values)
+
+
+def test_status_loses_netlist_label():
+    assert datasheet.clean_status("met on the schematic") == "met"
+    assert (datasheet.clean_status("measured on the schematic (stretch)")
+            == "measured, stretch")
+    assert datasheet.clean_status("not measured") == "not measured"
+
+
+def test_readme_table_names_bench_and_every_corner():
+    lines = datasheet.readme_table(case_rows())
+    row = cells(lines, "TIA -3 dB bandwidth")
+    assert row == {"Row": "TIA -3 dB bandwidth", "Limit": "at least 175 MHz",
+                   "Worst": "235.9 MHz", "Where": "ss_hot", "Bench": "tia_ac"}
+    model = cells(lines, "Model bandwidth against the transistors")
+    assert model["Worst"] == "not measured"
+
+
+# ----------------------------------------------------------------------
+# README rewrite
+# ----------------------------------------------------------------------
+
+def test_readme_rewrite_keeps_outside_text():
+    text = (CASES / "datasheet_readme.md").read_text()
+    block = "New sentence.\n\n| Row | Worst |\n|---|---|\n| Gain | 3 |"
+    result = datasheet.rewrite_readme(text, block)
+    assert "typed by hand" not in result
+    assert "| Gain | 3 |" in result
+    head, tail = text.split(datasheet.README_START)
+    assert result.startswith(head + datasheet.README_START)
+    assert result.endswith(datasheet.README_END + tail.split(datasheet.README_END)[1])
+    assert datasheet.rewrite_readme(result, block) == result
+
+
+@pytest.mark.parametrize("marker", [datasheet.README_START, datasheet.README_END])
+def test_readme_without_marker_fails(marker):
+    text = (CASES / "datasheet_readme.md").read_text().replace(marker, "")
+    with pytest.raises(DatasheetError, match="no marker"):
+        datasheet.rewrite_readme(text, "block")
+
+
+# ----------------------------------------------------------------------
+# Missing inputs
+# ----------------------------------------------------------------------
+
+def arguments(tmp_path, run):
+    commit = tmp_path / "signoff_commit.txt"
+    commit.write_text("76846dc\n")
+    return Namespace(run=str(run), core=str(tmp_path / "core"),
+                     commit_file=str(commit),
+                     imbalance=str(tmp_path / "imbalance_tt.csv"),
+                     config="tests/cases/datasheet_config.toml",
+                     core_config="signoff/core.toml",
+                     template="doc/datasheet.template.md",
+                     out=str(tmp_path / "doc" / "datasheet.md"),
+                     readme=str(tmp_path / "README.md"))
+
+
+def test_missing_run_folder_fails(tmp_path, capsys):
+    args = arguments(tmp_path, tmp_path / "absent")
+    with pytest.raises(DatasheetError, match="run folder"):
+        datasheet.generate(args)
+    status = datasheet.main(["--run", args.run, "--commit-file", args.commit_file])
+    assert status == 1
+    assert capsys.readouterr().err.startswith("error: run folder")
+
+
+def test_missing_values_fails(tmp_path):
+    run = tmp_path / "run"
+    (run / "spec").mkdir(parents=True)
+    shutil.copy(CASES / "datasheet_table.md", run / "spec" / "table.md")
+    with pytest.raises(DatasheetError, match="values file"):
+        datasheet.generate(arguments(tmp_path, run))
+
+
+def test_missing_commit_file_fails(tmp_path):
+    run = tmp_path / "run"
+    run.mkdir()
+    args = arguments(tmp_path, run)
+    Path(args.commit_file).unlink()
+    with pytest.raises(DatasheetError, match="commit file"):
+        datasheet.generate(args)
+
+
+def test_record_needs_its_header(tmp_path):
+    record = tmp_path / "imbalance_tt.csv"
+    record.write_text("imbalance_ua,code,cal_done,cal_range,residual_ua\n"
+                      "0.0,64,1,0,0.1\n")
+    with pytest.raises(DatasheetError, match="does not begin"):
+        datasheet.read_record(record)
+
+
+# ----------------------------------------------------------------------
+# Plots
+# ----------------------------------------------------------------------
+
+def test_tia_ac_plot_is_written(tmp_path):
+    png = tmp_path / "tia_ac.png"
+    datasheet.tia_ac_plot({"tt": CASES / "datasheet_tia_ac.raw"}, png, "test")
+    assert png.read_bytes().startswith(b"\x89PNG")
+
+
+def test_truncated_raw_fails(tmp_path):
+    text = (CASES / "datasheet_tia_ac.raw").read_text().splitlines()
+    cut = tmp_path / "tia_ac.raw"
+    cut.write_text("\n".join(text[:len(text) - 5]) + "\n")
+    png = tmp_path / "tia_ac.png"
+    with pytest.raises(DatasheetError, match="cut off"):
+        datasheet.tia_ac_plot({"tt": cut}, png, "test")
+    assert not png.exists()

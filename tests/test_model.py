@@ -1,0 +1,167 @@
+# ----------------------------------------------------------------------
+# tests/test_model.py
+# Model fit and model figures on known answers
+# ----------------------------------------------------------------------
+
+import math
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from measure import fit, model
+from measure.ac import MeasureError
+from measure.raw import RawFileError, find_plot, read_raw
+
+from .conftest import CASES
+
+# elements of tests/cases/model_two_port.spice
+KNOWN = {
+    "transconductance":    1.8e-3,
+    "feedback_resistance": 14e3,
+    "bridge_capacitance":  3.7e-15,
+    "input_conductance":   0.1e-6,
+    "input_capacitance":   39e-15,
+    "drain_conductance":   260e-6,
+    "drain_capacitance":   43e-15,
+}
+FREQUENCY = 20e6
+
+
+def half_admittances(values, freq):
+    s = 2j * math.pi * freq
+    feedback = 1 / values["feedback_resistance"] + s * values["bridge_capacitance"]
+    y11 = values["input_conductance"] + s * values["input_capacitance"] + feedback
+    y22 = values["drain_conductance"] + s * values["drain_capacitance"] + feedback
+    return y11, -feedback, values["transconductance"] - feedback, y22
+
+
+# ----------------------------------------------------------------------
+# Two-port fit
+# ----------------------------------------------------------------------
+
+def test_two_port_from_computed_admittances():
+    found = fit.two_port(*half_admittances(KNOWN, FREQUENCY), FREQUENCY)
+    for name, value in KNOWN.items():
+        assert found[name] == pytest.approx(value, rel=1e-9)
+    assert found["transcapacitance"] == pytest.approx(0, abs=1e-21)
+
+
+@pytest.fixture(scope="module")
+def two_port_runs(tmp_path_factory):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    folder = tmp_path_factory.mktemp("two_port")
+    shutil.copy(CASES / "model_two_port.spice", folder)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    run = subprocess.run(["ngspice", "-b", "model_two_port.spice"], cwd=folder,
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return folder
+
+
+def test_two_port_from_held_runs(two_port_runs):
+    gate = find_plot(read_raw(two_port_runs / "model_two_port_gate.raw"), "AC")
+    drain = find_plot(read_raw(two_port_runs / "model_two_port_drain.raw"), "AC")
+    found = fit.two_port(*model.held_admittances(gate, drain), FREQUENCY)
+    for name, value in KNOWN.items():
+        assert found[name] == pytest.approx(value, rel=0.01), name
+
+
+def test_two_port_without_feedback_fails():
+    y11, y12, y21, y22 = half_admittances(KNOWN, FREQUENCY)
+    with pytest.raises(MeasureError):
+        fit.two_port(y11, -y12, y21, y22, FREQUENCY)
+
+
+# ----------------------------------------------------------------------
+# Limiter stage and tail
+# ----------------------------------------------------------------------
+
+def test_stage_of_a_tanh():
+    inputs = np.linspace(-0.5, 0.5, 101)
+    outputs = 0.45 * np.tanh(3.2 * inputs / 0.45)
+    gain, limit = fit.stage(inputs, outputs)
+    assert gain == pytest.approx(3.2, rel=0.01)
+    assert limit == pytest.approx(0.45, rel=0.01)
+
+
+def test_stage_that_never_limits_fails():
+    inputs = np.linspace(-0.5, 0.5, 101)
+    with pytest.raises(MeasureError):
+        fit.stage(inputs, 3.2 * inputs)
+
+
+def test_tail_current():
+    drive = np.linspace(-0.6, 0.6, 25)
+    feedback = 1 / 14e3
+    pair = 200e-6 * np.tanh(1.8e-3 * drive / 200e-6)
+    found = fit.tail_current(drive, pair - feedback * drive, feedback)
+    assert found == pytest.approx(200e-6, rel=0.01)
+
+
+# ----------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("model_mhz, transistor_mhz, expected",
+                         [(275.0, 250.0, 10.0), (225.0, 250.0, 10.0),
+                          (266.4, 266.4, 0.0)])
+def test_bandwidth_error(model_mhz, transistor_mhz, expected):
+    assert fit.error_pct(model_mhz, transistor_mhz) == pytest.approx(expected)
+
+
+def test_bandwidth_error_needs_positive_values():
+    with pytest.raises(MeasureError):
+        fit.error_pct(250.0, 0.0)
+
+
+def test_sensitivity_without_offset():
+    # Q(5.9978) is 1e-9, and each level lies that many sigma from zero.
+    assert fit.sensitivity(60e-9, 0.0) == pytest.approx(2 * 5.9978 * 60e-9,
+                                                        rel=1e-4)
+
+
+@pytest.mark.parametrize("offset", [0.3e-6, -0.3e-6, 1e-6])
+def test_sensitivity_with_offset(offset):
+    sigma = 60e-9
+    found = fit.sensitivity(sigma, offset)
+    assert fit.error_rate(found, sigma, offset) == pytest.approx(1e-9, rel=1e-3)
+    # the nearer level alone sets the rate, at twice the target, Q(5.8842)
+    expected = 2 * (abs(offset) + 5.8842 * sigma)
+    assert found == pytest.approx(expected, rel=1e-4)
+
+
+def test_sensitivity_needs_noise():
+    with pytest.raises(MeasureError):
+        fit.sensitivity(0.0, 0.0)
+
+
+# ----------------------------------------------------------------------
+# Bench files
+# ----------------------------------------------------------------------
+
+def test_truncated_raw_of_the_bench_fails():
+    with pytest.raises(RawFileError):
+        model.drain_response(CASES / "model_transistor_ac_truncated.raw",
+                             "v(xdut.tiap)", "v(xdut.tian)")
+
+
+def test_wrapper_takes_every_parameter():
+    values = {name: float(k + 1) for k, (name, _) in enumerate(model.PARAMETERS)}
+    text = model.wrapper(values)
+    for name, value in values.items():
+        assert f"+ {name}" in text
+        assert f"= {value:.6e}" in text
+
+
+def test_bench_outside_signoff_fails(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    run = subprocess.run([sys.executable, "-m", "measure.model"],
+                         cwd=model.ROOT, capture_output=True, text=True)
+    assert run.returncode != 0
+    assert run.stderr.startswith("error: ")
+    assert " = " not in run.stdout

@@ -51,6 +51,7 @@ extracted netlist.
 | Bias | spice/bias.spice | 20 uA reference diode and pfet_01v8 mirrors into a diode inside each block |
 | Top | spice/cielinkrx.spice | the blocks and estimated wire loads |
 | Logic | rtl/cal_sar.sv | reset and enable synchronisers, search from code 64, MSB first |
+| Model | model/cielinkrx.va | Verilog-A model of the macro with the same ports, fitted at each corner from block runs |
 
 The DAC sinks 130 units (40.6 uA). One keep-alive unit on each summing node
 keeps its cascode biased at codes 0 and 127 and adds no differential current,
@@ -58,44 +59,55 @@ so code k sinks k + 1 units from INP and 129 minus k from INN.
 
 ## 2 Results
 
-The table below comes from `make test` in a fresh clone of commit c84aa1b,
-which ran `signoff run signoff/cielinkrx.toml` and
-`signoff run signoff/core.toml`. In every bench the core (TIA and DAC) is the
-extracted layout, with its capacitance, and the limiter, comparator and bias
-are schematics with junction areas and estimated wire loads. Each row is the
-worst case over the corners tt (1.8 V, 27 C), ss_hot (1.71 V, 105 C, high R
-and C), ss_cold (1.71 V, -40 C, high R and C) and ff_cold (1.89 V, -40 C, low
-R and C). The noise figure is an estimate from .noise. signoff's own table
-marks these rows "on the schematic", because the limiter, comparator and bias
-are not drawn.
+<!-- results: written by make datasheet -->
+
+The table below is written by `make datasheet` from the sign-off run of commit
+76846dc, which ran `signoff run signoff/cielinkrx.toml` and `signoff run
+signoff/core.toml`. In all 52 runs of this sign-off run the core is the netlist
+extracted from its layout, and the limiter, comparator and bias are schematics,
+although signoff's own table marks every row as on the schematic. Each row is
+the worst case over the corners tt (1.8 V, 27 C), ss_hot (1.71 V, 105 C, high R
+and high C), ss_cold (1.71 V, -40 C, high R and high C) and ff_cold (1.89 V,
+-40 C, low R and low C), and the datasheet gives every corner's value.
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| Transimpedance at 10 MHz | at least 78 dBOhm | 79.82 dBOhm | ff_cold | tia_ac |
-| Bandwidth | at least 175 MHz | 235.9 MHz | ss_hot | tia_ac |
-| Bandwidth, core configuration | at least 175 MHz | 235.9 MHz | ss_hot | tia_ac |
-| Peaking | at most 1 dB | 0 dB | every corner | tia_ac |
-| Input noise to 300 MHz | at most 250 nA | 65.6 nA | ss_hot | tia_noise |
-| Phase margin of the TIA loop | at least 45 deg | 84.4 deg | ss_cold | tia_loop |
-| Settling after a 1 us supply ramp | at most 1000 ns | 319 ns | ss_cold | powerup |
-| Residual offset, 8 uA imbalance of both signs | at most 2 uA | 0.60 uA | ss_hot | cal |
-| Residual offset, 10 mismatch seeds at tt | at most 2 uA | 0.47 uA | seed 1 | cal |
-| Calibration time | at most 1000 ns | 475 ns | every corner | cal |
-| Residual offset, search 1 us after power-up | at most 2 uA | 0.18 uA | ss_cold | startup |
-| Bit errors over 254 bits of PRBS7 | 0 | 0 | every corner | prbs |
-| Eye at the limiter output | at least 300 mV | 697.5 mV | ff_cold | prbs |
-| Supply current at tt | at most 5 mA | 0.94 mA | tt | prbs |
-| Bandwidth at tt (stretch) | at least 250 MHz | 266.4 MHz | tt | tia_ac |
+| Differential transimpedance at the TIA drains, 10 MHz | at least 78 dBOhm | 79.82 dBOhm | ff_cold | tia_ac |
+| TIA -3 dB bandwidth | at least 175 MHz | 235.9 MHz | ss_hot | tia_ac |
+| TIA peaking | at most 1 dB | 0 dB | every corner | tia_ac |
+| Input-referred noise to 300 MHz, estimated from .noise | at most 250 nA | 65.59 nA | ss_hot | tia_noise |
+| Phase margin of the TIA feedback loop | at least 45 deg | 84.41 deg | ss_cold | tia_loop |
+| Operating point settled after the supply ramp | at most 1000 ns | 319 ns | ss_cold | powerup |
+| Input-referred offset after calibration | at most 2 uA | 0.5962 uA | ss_hot imbalance_ua=-8.0 | cal |
+| Input-referred offset after calibration, mismatch run | at most 2 uA | 0.4726 uA | tt imbalance_ua=-8.0 sample 1 | cal |
+| Input-referred offset before calibration, reported only | no limit | 8.183 uA | tt imbalance_ua=-8.0 | cal |
+| Calibration time from enable | at most 1000 ns | 475.3 ns | every corner | cal |
+| Bit errors over 254 bits of PRBS7, typical corner | at most 0 | 0 | tt | prbs |
+| Bit errors over 254 bits of PRBS7 | at most 0 | 0 | every corner | prbs |
+| Differential eye at the limiter output, eye centre | at least 300 mV | 697.5 mV | ff_cold | prbs |
+| Supply current | at most 5 mA | 0.9393 mA | tt | prbs |
+| Model bandwidth against the transistors | at most 10 % | not measured |  | model |
+| Failures of the self-checking logic bench | at most 0 | not measured |  | logic |
+| Unknown outputs after reset | at most 0 | not measured |  | logic |
+| Setup slack of the routed logic | at least 0 ns | not measured |  | flow |
+| Hold slack of the routed logic | at least 0 ns | not measured |  | flow |
+| Routing violations of the logic | at most 0 | not measured |  | flow |
+| TIA -3 dB bandwidth, typical | at least 250 MHz | 266.4 MHz | tt | tia_ac |
+| Sensitivity at an error rate of 1e-9, from the model's noise | no limit | not measured |  | model |
+| Input-referred offset after a search 1 us after power-up | at most 2 uA | 0.1751 uA | ss_cold | startup |
+| TIA -3 dB bandwidth with the drawn and extracted core | at least 175 MHz | not measured |  | tia_ac |
 
-The drawn core passes Magic DRC and the kit's KLayout deck with no error,
-matches its schematic in netgen, and holds the bandwidth row at every corner
-when extracted, so `signoff/core.toml` ends SIGNOFF PASS. The eye at tt is
-plotted below from `make sim` on the same commit, with the extracted core.
+<!-- end of results -->
+
+The datasheet, `doc/datasheet.md`, is written by the same command from the same
+run. It gives each row's value at every corner, the Verilog-A model's agreement
+with the transistors, the logic's bench and routed timing, the drawn core's
+checks and the main plots. The eye at tt below comes from `make sim` on commit
+c84aa1b, with the extracted core.
 
 ![Eye at the limiter output, tt, extracted core, from make sim](doc/eye_tt.png)
 
-The rows that are not measured yet (the model's agreement, the logic bench and
-the logic's flow) and the parts not built yet are listed in `signoff/pending`.
+Items still open are listed in `signoff/pending`, each with its reason.
 
 ## 3 Layout
 
@@ -175,9 +187,15 @@ targets are listed below.
 | `make cal SEED=3` | calibration on transistors with the logic through d_cosim, mismatch samples 1 to SEED at tt |
 | `make mismatch` | the 10-seed mismatch run at tt, with each seed's residual and comparator offset |
 | `make crossed` | the block benches at the crossed corners, outside CI |
+| `make model` | builds the Verilog-A model with OpenVAF into `build/model` and prints its parameters fitted at one corner (`CORNER` and `TEMP` as for `make sim`) |
+| `make imbalance` | the residual offset over imbalances from -45 uA to +45 uA, with the model and the logic, into `model/records/imbalance_tt.csv` |
+| `make logic` | the self-checking logic bench and the reset test in Icarus |
+| `make flow` | the logic through the stock OpenROAD flow on sky130hd, timed at its slow and fast corners |
+| `make datasheet` | writes `doc/datasheet.md`, its plots and this README's results from the last sign-off run, running `make signoff` first when there is none |
 | `make unit` | the measurement tests |
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, Magic, netgen, the
+The project needs ngspice 45 with d_cosim, Icarus Verilog, Magic, netgen,
+OpenVAF, Yosys, OpenROAD with the stock OpenROAD flow under `FLOW_HOME`, the
 SKY130 kit under `PDK_ROOT`, Python 3 with its venv module, and `signoff`, the
 sign-off command installed on the machine. The Makefile builds the Python
 environment in `build/venv` from `requirements.txt` (NumPy, Matplotlib, pytest
@@ -199,9 +217,11 @@ core's sign-off 26 s.
 | spice/ | block subcircuits, the top cell and the generated sizes |
 | layout/ | layout scripts of the core and the layout plot |
 | rtl/ | calibration logic |
-| bench/ | ngspice benches, the d_cosim wrapper and the generated PRBS7 stimulus |
-| measure/ | raw-file reader and bench figures |
+| model/ | Verilog-A model, its SPICE wrapper and the model's committed records |
+| flow/ | stock OpenROAD flow settings, constraints and corner timing of the logic |
+| bench/ | ngspice benches, the d_cosim wrapper, the logic benches and the generated PRBS7 stimulus |
+| measure/ | raw-file reader, bench figures, the model fit, the logic and flow commands and the datasheet generator |
 | sizing/ | gm/ID tables and sizing |
 | signoff/ | sign-off configurations of the receiver and the drawn core, the locked limits and the pending list |
 | tests/ | measurement tests, their cases and the planted faults |
-| doc/ | design review, design failures and plots |
+| doc/ | datasheet and its template, design review, design failures and plots |

@@ -1,0 +1,104 @@
+# cielinkrx datasheet
+
+{{note}}
+
+## 1 Description
+
+cielinkrx is a self-calibrating optical receiver front end on SKY130 for the
+plastic-fibre and optically isolated serial ports of a microcontroller family.
+It takes two on-chip photodiodes to a limited differential output at
+{{bit_rate_mbps}} Mb/s, from a {{vdd_low}} V to {{vdd_high}} V supply over
+{{temp_low}} C to {{temp_high}} C.
+
+Each photodiode feeds its own input of a fully differential shunt-feedback
+TIA, so photodiode imbalance and amplifier offset appear as one differential
+current. A current DAC on the TIA inputs cancels that current. At start-up the
+calibration logic sets the DAC's {{code_bits}}-bit code by a
+successive-approximation search, in which a clocked comparator on the outputs
+decides each bit, and then holds the code, so the receiver has no
+low-frequency cut-off. A resistively loaded limiter drives the outputs, and a
+bias block mirrors the reference current IREF into every block.
+
+The TIA and the DAC form the core, which is drawn and simulated as extracted
+from its layout. The limiter, comparator and bias are schematics with
+estimated wire loads, and the calibration logic is SystemVerilog.
+
+## 2 Block diagram
+
+The diagram below shows the analog macro, the calibration logic and the two
+photodiodes.
+
+{{diagram}}
+
+## 3 Pins
+
+The ports of the analog macro and of the logic are listed below.
+
+{{pins}}
+
+Positive differential input current is I(INP) minus I(INN), photocurrent
+flowing into the node. OUTP minus OUTN has its sign, and CMP is 1 when OUTP is
+above OUTN.
+
+## 4 Operating conditions
+
+The receiver works from a {{vdd_low}} V to {{vdd_high}} V supply over
+{{temp_low}} C to {{temp_high}} C. It is signed off at the four corners listed
+below, where R and C name the corners of the kit's resistors and capacitors.
+
+{{corners}}
+
+Every bench surrounds the receiver with the photodiodes, reference, clock and
+loads listed below.
+
+{{conditions}}
+
+## 5 Start-up and calibration
+
+The search must run with both photodiodes at their mean photocurrent, with no
+data and no idle level, from the rising edge of CAL_EN until CAL_DONE rises.
+Any light difference present during the search is cancelled as if it were
+offset. CAL_EN must rise no earlier than {{enable_delay_us}} us after VDD is in
+range with IREF present, so that every block has settled before the first
+decision.
+
+RST_N resets the logic at once and releases it through two flops, and the code
+returns to {{code_middle}}. A rising edge of CAL_EN, synchronised in two flops,
+starts a search from that code. The search decides one bit on each rising edge
+of CLK, most significant bit first. {{calibration_time}} CAL_DONE is high from
+the end of a search to the next start.
+
+CAL_RANGE rises with CAL_DONE when the search ends at code 0 or
+{{code_high}}. The offset may then lie beyond the reach of the DAC, and the
+residual offset may exceed its limit. The imbalance sweep in section 7 shows
+where this happens.
+
+## 6 Results
+
+### 6.1 Receiver
+
+{{netlists}}
+
+The rows of the receiver's specification are listed below with their value at
+each corner, the worst value, where signoff found it, and signoff's status.
+{{results_notes}}
+
+{{results}}
+
+### 6.2 Drawn core
+
+{{core_intro}}
+
+{{core}}
+
+## 7 Plots
+
+{{plots}}
+
+## 8 Supply current
+
+{{supply}}
+
+## 9 Model and logic
+
+{{model}}
