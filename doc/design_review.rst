@@ -38,8 +38,8 @@ Cases S1 and S2 came from a second reading of the plan and the specification.
      - high
      - The bridge is counted in the bandwidth budget and will be a parameter
        of the Verilog-A model, taken from the core's operating point.
-     - tia_ac bw_mhz at every corner. The model half (model bench,
-       bw_error_pct) is not built yet.
+     - tia_ac bw_mhz at every corner, and the model bench's bw_error_pct at
+       every corner (section 6).
    * - R2
      - Settling counted from 90 % of a slow supply ramp reads a perfect
        circuit as settled late, and a wrong but steady state as settled.
@@ -110,7 +110,7 @@ Cases S1 and S2 came from a second reading of the plan and the specification.
 =============================
 
 The first landing was read block by block and its CI was run in a clean
-clone. The two cases below were found and fixed.
+clone. The three cases below were found and fixed.
 
 .. list-table::
    :header-rows: 1
@@ -138,6 +138,15 @@ clone. The two cases below were found and fixed.
        read from the copy.
      - tia_ac on the extracted core at every corner, and
        tests/test_headroom.py (a copy against its device in ngspice).
+   * - N4
+     - The README's results table was typed from a run, so it would drift from
+       the figures at the next change.
+     - low
+     - make datasheet writes the table between two markers in the README,
+       from the same sign-off run and by the same code as the datasheet.
+     - make datasheet on the sign-off run of commit 8a0f4be, and
+       tests/test_datasheet.py (the rewrite between markers, and a missing
+       marker, which must fail).
 
 4 Crossed corners
 =================
@@ -240,3 +249,31 @@ quantization of the search and the comparator's own offset. Every residual
 lies within one DAC step (0.625 uA) of zero, the largest being 0.473 uA, and
 the largest comparator offset is 0.171 uA (seed 2), against the plan's
 0.35 uA at 3 sigma.
+
+6 Model agreement
+=================
+
+The model bench fits the Verilog-A model at each corner from block runs of the
+extracted core with its neighbours and of the limiter, then compares the
+model's bandwidth at the TIA drains with the whole receiver's on transistors.
+The table below comes from the sign-off run of commit 8a0f4be, with the
+extracted core in the transistor runs.
+
+.. csv-table:: Model against transistors, sign-off run of commit 8a0f4be
+   :header: "Corner", "Bridge (fF)", "Model (MHz)", "Transistors (MHz)", "bw_error_pct"
+   :widths: 12, 12, 14, 16, 14
+
+   tt, 3.75, 266.4, 266.4, 0.006
+   ss_hot, 3.64, 234.7, 235.9, 0.51
+   ss_cold, 3.62, 299.1, 298.7, 0.14
+   ff_cold, 3.83, 291.2, 291.4, 0.08
+
+The bridge is the capacitance across RF that the two-port fit finds, the pair's
+gate-drain capacitance with the wiring. It is 3.6 to 3.8 fF, below the plan's
+estimate of about 5 fF. The model's deck at tt from that run, run again with
+the bridge set to zero, reads 290.0 MHz, 8.9 % above the transistors, where the
+plan had estimated 12 to 14 %. The bridge is therefore needed to hold the row,
+whose limit is 10 %. The planted fault drain_wire_load_in_picofarads, a wire
+load on the TIA drains typed as 3 pF instead of 3 fF in the top cell, is not
+seen by the block runs, and model_agreement fails under it at every corner
+(bw_error_pct from 187 to 242 in the fault's runs).

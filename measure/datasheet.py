@@ -238,6 +238,12 @@ def spec_rows(config, table, values):
                 raise DatasheetError(f"{spec['name']} has a value at {where!r}, "
                                      "which is no corner")
             row.values.setdefault(corner, []).append(value)
+        # signoff reports a row without a limit at its first corner, so the
+        # largest value is taken here instead.
+        if sense == "none" and row.measured:
+            corner = max(row.values, key=lambda name: max(row.values[name]))
+            row.worst = number(max(row.values[corner]))
+            row.where = corner
         rows.append(row)
     unknown = set(values) - {row.name for row in rows}
     if unknown:
@@ -359,15 +365,16 @@ def core_label(bench, totals, extracted):
 def netlist_sentence(totals, extracted):
     count, done = sum(totals.values()), sum(extracted.values())
     if done == count:
-        return (f"In all {count} runs of this sign-off run the core is the "
-                "netlist extracted from its layout, and the limiter, comparator "
-                "and bias are schematics, although signoff's own table marks "
-                "every row as on the schematic.")
+        return (f"In all {count} deck runs of this sign-off run the core is "
+                "the netlist extracted from its layout, and the limiter, "
+                "comparator and bias are schematics, although signoff's own "
+                "table marks every row as on the schematic. The model bench's "
+                "transistor runs include the same netlists.")
     mixed = ", ".join(f"{bench} {extracted.get(bench, 0)} of {totals[bench]}"
                       for bench in sorted(totals)
                       if extracted.get(bench, 0) != totals[bench])
     return (f"The core is the netlist extracted from its layout in {done} of "
-            f"the {count} runs of this sign-off run and a schematic in the "
+            f"the {count} deck runs of this sign-off run and a schematic in the "
             f"others ({mixed}), and the limiter, comparator and bias are "
             "schematics in every run.")
 
@@ -819,7 +826,8 @@ def calibration_sentence(rows):
 def results_notes(rows, corners):
     notes = ["Where a corner holds several runs (both imbalance signs or the "
              "mismatch samples), its cell shows the worst of them, or the "
-             "largest for a row without a limit."]
+             "largest for a row without a limit. For such a row the worst "
+             "column, too, holds the largest value and its corner."]
     if any(set(row.corners) != set(corners) for row in rows):
         notes.append("A blank cell is a corner at which the specification "
                      "does not set the row.")
@@ -954,7 +962,7 @@ def make_plots(run, folder, rows, corners, totals, extracted, record, commit):
 
 def record_source(record):
     return (f"make imbalance of commit {record.commit}, Verilog-A model with "
-            f"the logic ({record.description})")
+            f"the logic")
 
 
 def generate(args):

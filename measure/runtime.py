@@ -36,6 +36,24 @@ def bench_seconds(out):
     return totals, counts
 
 
+def command_seconds(out):
+    """Wall seconds of each command bench, summed over its runs.
+
+    A command run starts when signoff writes its command line and ends with
+    the last line of its log. A sign-off with no command bench gives none.
+    """
+    totals = defaultdict(float)
+    counts = defaultdict(int)
+    for start in sorted((Path(out) / "spec").glob("*/*/command.log.cmd")):
+        log = start.with_name("command.log")
+        if not log.exists():
+            raise FileNotFoundError(f"{start.parent} has a command but no log")
+        bench = start.parent.parent.name
+        totals[bench] += max(0.0, log.stat().st_mtime - start.stat().st_mtime)
+        counts[bench] += 1
+    return totals, counts
+
+
 def extracted_runs(out):
     """Runs of each bench whose cells include a netlist extracted by Magic.
 
@@ -59,6 +77,7 @@ def main():
     try:
         totals, counts = bench_seconds(args.out)
         extracted = extracted_runs(args.out)
+        command_totals, command_counts = command_seconds(args.out)
     except FileNotFoundError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -67,6 +86,12 @@ def main():
         print(f"{bench:<12} {counts[bench]:>5} {totals[bench]:>9.1f} {extracted[bench]:>10}")
     print(f"{'all':<12} {sum(counts.values()):>5} {sum(totals.values()):>9.1f} "
           f"{sum(extracted.values()):>10}")
+
+    # Commands run their own simulations, so only their time is shown
+    if command_totals:
+        print(f"{'command':<12} {'runs':>5} {'seconds':>9}")
+        for bench in sorted(command_totals):
+            print(f"{bench:<12} {command_counts[bench]:>5} {command_totals[bench]:>9.1f}")
     return 0
 
 

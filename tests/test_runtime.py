@@ -7,7 +7,7 @@ import os
 
 import pytest
 
-from measure.runtime import bench_seconds, extracted_runs
+from measure.runtime import bench_seconds, command_seconds, extracted_runs
 
 
 def run(folder, bench, name, start, end, cells="* core, extracted by Magic\n"):
@@ -53,3 +53,28 @@ def test_missing_cells_fails(tmp_path):
     (tmp_path / "spec" / "cal" / "tt" / "cells.spice").unlink()
     with pytest.raises(FileNotFoundError, match="no cells.spice"):
         extracted_runs(tmp_path)
+
+
+def command(folder, bench, name, start, end):
+    place = folder / "spec" / bench / name
+    place.mkdir(parents=True)
+    (place / "command.log.cmd").write_text("python3 -m measure.model\n")
+    (place / "command.log").write_text("log\n")
+    os.utime(place / "command.log.cmd", (start, start))
+    os.utime(place / "command.log", (end, end))
+
+
+def test_sums_each_command(tmp_path):
+    command(tmp_path, "model", "tt", 100, 125)
+    command(tmp_path, "model", "ss_hot", 100, 130)
+    command(tmp_path, "flow", "tt", 10, 98)
+    totals, counts = command_seconds(tmp_path)
+    assert totals == {"model": 55.0, "flow": 88.0}
+    assert counts == {"model": 2, "flow": 1}
+
+
+def test_command_without_log_fails(tmp_path):
+    command(tmp_path, "model", "tt", 100, 125)
+    (tmp_path / "spec" / "model" / "tt" / "command.log").unlink()
+    with pytest.raises(FileNotFoundError, match="no log"):
+        command_seconds(tmp_path)

@@ -62,13 +62,14 @@ so code k sinks k + 1 units from INP and 129 minus k from INN.
 <!-- results: written by make datasheet -->
 
 The table below is written by `make datasheet` from the sign-off run of commit
-76846dc, which ran `signoff run signoff/cielinkrx.toml` and `signoff run
-signoff/core.toml`. In all 52 runs of this sign-off run the core is the netlist
-extracted from its layout, and the limiter, comparator and bias are schematics,
-although signoff's own table marks every row as on the schematic. Each row is
-the worst case over the corners tt (1.8 V, 27 C), ss_hot (1.71 V, 105 C, high R
-and high C), ss_cold (1.71 V, -40 C, high R and high C) and ff_cold (1.89 V,
--40 C, low R and low C), and the datasheet gives every corner's value.
+8a0f4be, which ran `signoff run signoff/cielinkrx.toml` and `signoff run
+signoff/core.toml`. In all 52 deck runs of this sign-off run the core is the
+netlist extracted from its layout, and the limiter, comparator and bias are
+schematics, although signoff's own table marks every row as on the schematic.
+The model bench's transistor runs include the same netlists. Each row is the
+worst case over the corners tt (1.8 V, 27 C), ss_hot (1.71 V, 105 C, high R and
+high C), ss_cold (1.71 V, -40 C, high R and high C) and ff_cold (1.89 V, -40 C,
+low R and low C), and the datasheet gives every corner's value.
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
@@ -80,22 +81,22 @@ and high C), ss_cold (1.71 V, -40 C, high R and high C) and ff_cold (1.89 V,
 | Operating point settled after the supply ramp | at most 1000 ns | 319 ns | ss_cold | powerup |
 | Input-referred offset after calibration | at most 2 uA | 0.5962 uA | ss_hot imbalance_ua=-8.0 | cal |
 | Input-referred offset after calibration, mismatch run | at most 2 uA | 0.4726 uA | tt imbalance_ua=-8.0 sample 1 | cal |
-| Input-referred offset before calibration, reported only | no limit | 8.183 uA | tt imbalance_ua=-8.0 | cal |
+| Input-referred offset before calibration, reported only | no limit (stretch) | 8.34 uA | ss_cold | cal |
 | Calibration time from enable | at most 1000 ns | 475.3 ns | every corner | cal |
 | Bit errors over 254 bits of PRBS7, typical corner | at most 0 | 0 | tt | prbs |
 | Bit errors over 254 bits of PRBS7 | at most 0 | 0 | every corner | prbs |
 | Differential eye at the limiter output, eye centre | at least 300 mV | 697.5 mV | ff_cold | prbs |
 | Supply current | at most 5 mA | 0.9393 mA | tt | prbs |
-| Model bandwidth against the transistors | at most 10 % | not measured |  | model |
-| Failures of the self-checking logic bench | at most 0 | not measured |  | logic |
-| Unknown outputs after reset | at most 0 | not measured |  | logic |
-| Setup slack of the routed logic | at least 0 ns | not measured |  | flow |
-| Hold slack of the routed logic | at least 0 ns | not measured |  | flow |
-| Routing violations of the logic | at most 0 | not measured |  | flow |
-| TIA -3 dB bandwidth, typical | at least 250 MHz | 266.4 MHz | tt | tia_ac |
-| Sensitivity at an error rate of 1e-9, from the model's noise | no limit | not measured |  | model |
+| Model bandwidth against the transistors | at most 10 % | 0.5051 % | ss_hot | model |
+| Failures of the self-checking logic bench | at most 0 | 0 | tt | logic |
+| Unknown outputs after reset | at most 0 | 0 | tt | logic |
+| Setup slack of the routed logic | at least 0 ns | 2.202 ns | tt | flow |
+| Hold slack of the routed logic | at least 0 ns | 0.112 ns | tt | flow |
+| Routing violations of the logic | at most 0 | 0 | tt | flow |
+| TIA -3 dB bandwidth, typical | at least 250 MHz (stretch) | 266.4 MHz | tt | tia_ac |
+| Sensitivity at an error rate of 1e-9, from the model's noise | no limit (stretch) | 1.96 uA | ss_hot | model |
 | Input-referred offset after a search 1 us after power-up | at most 2 uA | 0.1751 uA | ss_cold | startup |
-| TIA -3 dB bandwidth with the drawn and extracted core | at least 175 MHz | not measured |  | tia_ac |
+| TIA -3 dB bandwidth with the drawn and extracted core | at least 175 MHz | 235.9 MHz | ss_hot | tia_ac |
 
 <!-- end of results -->
 

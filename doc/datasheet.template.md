@@ -101,4 +101,24 @@ each corner, the worst value, where signoff found it, and signoff's status.
 
 ## 9 Model and logic
 
+The Verilog-A model, model/cielinkrx.va, has the ports of the macro and can
+stand in for it in any bench. Each half of the TIA is a transconductor, an
+input node and a drain node with their capacitance and conductance, RF, and the
+pair's gate-drain capacitance bridging RF. The DAC is a current split set by
+CODE, with the input offset. The limiter is two tanh stages, each with its
+gain, limit and pole, and the comparator is a continuous tanh that the logic
+samples at its clock edge. White noise sources stand for RF, the pair, the
+loads and the DAC. The model bench fits every parameter at the corner that
+signoff sets, from block runs of the extracted core with the bias block, the
+limiter and the comparator as its neighbours, and of the limiter with the bias
+block and the comparator, and never from the closed-loop bandwidth. It
+then compares the model's bandwidth with that of the whole receiver on
+transistors, in a run of its own. `make model` prints the parameters at one
+corner.
+
+The calibration logic has a self-checking bench in Icarus around a model of the
+loop, a reset test that counts unknown outputs, and a routed layout from the
+kit's stock OpenROAD flow on sky130hd, timed at its slow and fast corners, each
+with a derate.
+
 {{model}}
