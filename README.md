@@ -205,11 +205,12 @@ whether the design is signed off, and only `SIGNOFF PASS` is a sign-off.
 `.ci/run` installs the Debian packages that the project uses, then runs
 `make test`, which draws the core, runs both sign-off configurations and
 prints, after each run, the time of each bench and how many of its runs had
-the extracted core.
-In a fresh clone of commit c84aa1b on 8 cores, `make test` took 4.4 minutes.
-The 52 ngspice runs of the receiver's sign-off took 1225 s of one-thread time
-(cal 771 s, prbs 197 s, startup 187 s, the rest 71 s), and the 4 runs of the
-core's sign-off 26 s.
+the extracted core, and the time of each command bench.
+In a clean clone of commit 92d82e9 on 8 cores with an empty HOME, `.ci/run`
+took 6.0 minutes. The 52 ngspice deck runs of the receiver's sign-off took
+1255 s of one-thread time (cal 790 s, prbs 202 s, startup 201 s, the rest
+62 s), the command benches 140 s (flow 72 s, model 69 s over its four corners,
+logic 0.3 s), and the 4 runs of the core's sign-off 24 s.
 
 ## 6 Layout of the repository
 
