@@ -179,14 +179,14 @@ def test_record_needs_its_header(tmp_path):
 # Plots
 # ----------------------------------------------------------------------
 
-def test_tia_ac_plot_is_written(tmp_path):
+def test_tia_ac_plot_is_written(drains_raw, tmp_path):
     png = tmp_path / "tia_ac.png"
-    datasheet.tia_ac_plot({"tt": CASES / "datasheet_tia_ac.raw"}, png, "test")
+    datasheet.tia_ac_plot({"tt": drains_raw / "tia_drains_ascii.raw"}, png, "test")
     assert png.read_bytes().startswith(b"\x89PNG")
 
 
-def test_truncated_raw_fails(tmp_path):
-    text = (CASES / "datasheet_tia_ac.raw").read_text().splitlines()
+def test_truncated_raw_fails(drains_raw, tmp_path):
+    text = (drains_raw / "tia_drains_ascii.raw").read_text().splitlines()
     cut = tmp_path / "tia_ac.raw"
     cut.write_text("\n".join(text[:len(text) - 5]) + "\n")
     png = tmp_path / "tia_ac.png"

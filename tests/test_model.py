@@ -143,10 +143,18 @@ def test_sensitivity_needs_noise():
 # Bench files
 # ----------------------------------------------------------------------
 
-def test_truncated_raw_of_the_bench_fails():
+def test_drain_response_reads_the_bench_nets(drains_raw):
+    result = model.drain_response(drains_raw / "tia_drains_binary.raw",
+                                  "v(xdut.tiap)", "v(xdut.tian)")
+    assert result["bandwidth"] == pytest.approx(1 / (2 * np.pi * 1e-9), rel=0.02)
+
+
+def test_truncated_raw_of_the_bench_fails(drains_raw, tmp_path):
+    blob = (drains_raw / "tia_drains_binary.raw").read_bytes()
+    cut = tmp_path / "cut.raw"
+    cut.write_bytes(blob[:len(blob) - 100])
     with pytest.raises(RawFileError):
-        model.drain_response(CASES / "model_transistor_ac_truncated.raw",
-                             "v(xdut.tiap)", "v(xdut.tian)")
+        model.drain_response(cut, "v(xdut.tiap)", "v(xdut.tian)")
 
 
 def test_wrapper_takes_every_parameter():
