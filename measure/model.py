@@ -551,21 +551,14 @@ def search(runner, parameters, imbalance_ua, ramp_ua=None, name=None):
     time = record.scale.real
     half = record["cal_en"].real.max() / 2
     enable = offset.first_rise(time, record["cal_en"].real, half)
-    added = (record["i(vaddp)"] - record["i(vaddn)"]).real
-    begin = time[np.argmin(added)]
-    end = time[np.argmax(added)]
-    if not enable < begin < end:
-        raise MeasureError("the ramp does not follow the enable")
-    levels = [np.interp(begin, time, record[f"code{bit}"].real)
-              for bit in range(7)]
-    output = (record["outp"] - record["outn"]).real
-    residual, beyond = offset.residual_or_bound(time, output, added, begin, end)
+    reading = offset.ramp_reading(record, half, enable, "enable")
+    begin = reading.begin
     return {
-        "code": offset.code_from_levels(levels, half),
+        "code": reading.code,
         "cal_done": int(np.interp(begin, time, record["cal_done"].real) > half),
         "cal_range": int(np.interp(begin, time, record["cal_range"].real) > half),
-        "residual": residual,
-        "beyond": beyond,
+        "residual": reading.residual,
+        "beyond": reading.beyond,
     }
 
 

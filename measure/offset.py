@@ -3,6 +3,8 @@
 # Offset from a ramp of added input current
 # ----------------------------------------------------------------------
 
+from typing import NamedTuple
+
 import numpy as np
 
 from .ac import MeasureError
@@ -120,3 +122,36 @@ def first_rise(time, values, threshold, after=0.0):
     k = hits[0]
     return float(time[k] + (time[k + 1] - time[k])
                  * (threshold - values[k]) / (values[k + 1] - values[k]))
+
+
+# ----------------------------------------------------------------------
+# Search benches
+# ----------------------------------------------------------------------
+
+class RampReading(NamedTuple):
+    added:    np.ndarray
+    begin:    float
+    end:      float
+    code:     int
+    residual: float
+    beyond:   bool
+
+
+def ramp_reading(record, half, after, what):
+    """Added-current ramp of a search bench, the code held and the residual.
+
+    The ramp must start after the time given, the enable or the end of the
+    search, which is named in the error.
+    """
+    time = record.scale.real
+    added = (record["i(vaddp)"] - record["i(vaddn)"]).real
+    begin = time[np.argmin(added)]
+    end = time[np.argmax(added)]
+    if not after < begin < end:
+        raise MeasureError(f"the ramp does not follow the {what}")
+    levels = [np.interp(begin, time, record[f"code{bit}"].real)
+              for bit in range(7)]
+    output = (record["outp"] - record["outn"]).real
+    residual, beyond = residual_or_bound(time, output, added, begin, end)
+    return RampReading(added, begin, end, code_from_levels(levels, half),
+                       residual, beyond)

@@ -110,16 +110,8 @@ def cal(folder):
     done = offset.first_rise(time, record["cal_done"].real, half, enable)
     show("cal_time_ns", (done - enable) * 1e9)
 
-    added = (record["i(vaddp)"] - record["i(vaddn)"]).real
-    begin = time[np.argmin(added)]
-    end = time[np.argmax(added)]
-    if not done < begin < end:
-        raise MeasureError("the ramp does not follow the search")
-    levels = [np.interp(begin, time, record[f"code{bit}"].real)
-              for bit in range(7)]
-    code = offset.code_from_levels(levels, half)
-    output = (record["outp"] - record["outn"]).real
-    residual, beyond = offset.residual_or_bound(time, output, added, begin, end)
+    added, begin, end, code, residual, beyond = offset.ramp_reading(
+        record, half, done, "search")
     show("code", code)
     show("residual_ua", abs(residual) * 1e6)
     show("residual_signed_ua", residual * 1e6)

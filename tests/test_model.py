@@ -4,7 +4,6 @@
 # ----------------------------------------------------------------------
 
 import math
-import shutil
 import subprocess
 import sys
 
@@ -15,7 +14,7 @@ from measure import fit, model
 from measure.ac import MeasureError
 from measure.raw import RawFileError, find_plot, read_raw
 
-from .conftest import CASES
+from .conftest import ngspice_case
 
 # elements of tests/cases/model_two_port.spice
 KNOWN = {
@@ -51,15 +50,7 @@ def test_two_port_from_computed_admittances():
 
 @pytest.fixture(scope="module")
 def two_port_runs(tmp_path_factory):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    folder = tmp_path_factory.mktemp("two_port")
-    shutil.copy(CASES / "model_two_port.spice", folder)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    run = subprocess.run(["ngspice", "-b", "model_two_port.spice"], cwd=folder,
-                         capture_output=True, text=True)
-    assert run.returncode == 0, run.stdout + run.stderr
-    return folder
+    return ngspice_case(tmp_path_factory, "model_two_port.spice")
 
 
 def test_two_port_from_held_runs(two_port_runs):
