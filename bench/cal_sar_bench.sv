@@ -22,6 +22,7 @@ module cal_sar_bench;
     logic       CLK    = 1'b0;
     logic       RST_N  = 1'b1;
     logic       CAL_EN = 1'b0;
+    logic       PD     = 1'b0;
     logic       CMP;
     logic [6:0] CODE;
     logic       CAL_DONE;
@@ -118,6 +119,7 @@ module cal_sar_bench;
 
     logic [127:0] codes_reached = '0;
     int           measured_edges;
+    logic [6:0]   code_before_wake;
 
     // Follows a search from the first edge that samples CAL_EN high, which
     // is edge first_edge. An earlier search may still move CODE before the
@@ -216,6 +218,47 @@ module cal_sar_bench;
         end
         low_phase();
         RST_N = 1'b1;
+    endtask
+
+    // ------------------------------------------------------------------
+    // Power-down
+    // ------------------------------------------------------------------
+
+    // Outputs stay as they are through a number of rising edges
+    task automatic check_held(input int edges, input string where);
+        logic [6:0] code;
+        logic       done;
+        logic       range;
+        code  = CODE;
+        done  = CAL_DONE;
+        range = CAL_RANGE;
+        repeat (edges) begin
+            edge_after();
+            check_outputs(code, done, range, where);
+        end
+    endtask
+
+    // PD rises a number of edges after the first that samples CAL_EN high.
+    // Two more edges pass through the synchroniser, and the search then
+    // stops with CAL_DONE low and the code as it stood.
+    task automatic sleep_during_search(input int edges_before, input real imbalance);
+        scenario = $sformatf("PD %0d edges into a search", edges_before);
+        low_phase();
+        CAL_EN = 1'b0;
+        repeat (3) edge_after();
+        low_phase();
+        CAL_EN = 1'b1;
+        imbalance_ua = imbalance;
+        repeat (edges_before) edge_after();
+        low_phase();
+        PD = 1'b1;
+        repeat (2) edge_after();
+        check(CAL_DONE === 1'b0, $sformatf("CAL_DONE %b after PD rose", CAL_DONE));
+        check(CAL_RANGE === 1'b0, $sformatf("CAL_RANGE %b after PD rose", CAL_RANGE));
+        check_held(20, "asleep after a search cut short");
+        low_phase();
+        PD = 1'b0;
+        check_held(20, "awake after a search cut short");
     endtask
 
     // ------------------------------------------------------------------
@@ -325,6 +368,68 @@ module cal_sar_bench;
             check_outputs(7'd64, 1'b0, 1'b0, "reset synchroniser");
         end
         follow_search(RELEASE_EDGES + 1, 1'b1, 7'd64, 1'b0, 1'b0);
+
+        // Code held through power-down, and after it
+        search(-6.0, 0.5, 0.0, "before power-down");
+        scenario = "power-down after a search";
+        low_phase();
+        PD = 1'b1;
+        check_held(30, "asleep with the code held");
+        low_phase();
+        PD = 1'b0;
+        check_held(30, "awake with the code held");
+
+        // A CAL_EN edge while asleep starts nothing, then or at wake-up
+        scenario = "CAL_EN edge while asleep";
+        low_phase();
+        CAL_EN = 1'b0;
+        PD     = 1'b1;
+        check_held(5, "asleep, CAL_EN low");
+        low_phase();
+        CAL_EN = 1'b1;
+        imbalance_ua = 20.0;
+        check_held(15, "asleep, CAL_EN raised");
+        low_phase();
+        PD = 1'b0;
+        check_held(15, "awake, CAL_EN still high");
+
+        // PD during a search, from its start edge to its last decision
+        sleep_during_search(1, 14.0);
+        sleep_during_search(4, -11.0);
+        sleep_during_search(6, 3.0);
+        search(9.0, 0.0, 0.0, "first search after one cut short");
+
+        // CAL_EN rising in the cycle in which PD falls starts a search,
+        // since both synchronisers are two flops deep.
+        scenario = "CAL_EN rising as PD falls";
+        low_phase();
+        CAL_EN = 1'b0;
+        PD     = 1'b1;
+        check_held(5, "asleep, CAL_EN low");
+        code_before_wake = CODE;
+        low_phase();
+        PD     = 1'b0;
+        CAL_EN = 1'b1;
+        imbalance_ua = -17.0;
+        follow_search(1, 1'b1, code_before_wake, 1'b1, 1'b0);
+
+        // PD and CAL_EN high through reset release, so no search follows
+        scenario = "PD high at reset release";
+        low_phase();
+        CAL_EN = 1'b0;
+        PD     = 1'b1;
+        assert_reset(1'b1, "reset while asleep");
+        repeat (RELEASE_EDGES + 10) begin
+            edge_after();
+            check_outputs(7'd64, 1'b0, 1'b0, "asleep after release");
+        end
+        low_phase();
+        PD = 1'b0;
+        repeat (10) begin
+            edge_after();
+            check_outputs(7'd64, 1'b0, 1'b0, "awake after release, no edge");
+        end
+        search(4.0, 0.0, 0.0, "first search after waking from reset");
 
         $display("search_edges = %0d", measured_edges);
         $display("failures = %0d", failures);

@@ -7,7 +7,7 @@
 
 // d_cosim lists each vector most significant bit first
 module cal_sar_cosim (
-    input  logic [3:0] bridge_in,    // CMP CAL_EN RST_N CLK
+    input  logic [4:0] bridge_in,    // PD CMP CAL_EN RST_N CLK
     output logic [8:0] bridge_out    // CAL_RANGE CAL_DONE CODE6 .. CODE0
 );
 
@@ -20,6 +20,7 @@ module cal_sar_cosim (
         .RST_N     (bridge_in[1]),
         .CAL_EN    (bridge_in[2]),
         .CMP       (bridge_in[3]),
+        .PD        (bridge_in[4]),
         .CODE      (code),
         .CAL_DONE  (done),
         .CAL_RANGE (range)

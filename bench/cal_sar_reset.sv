@@ -8,7 +8,7 @@
 module cal_sar_reset;
 
     localparam real PERIOD_NS   = 50.0;
-    localparam int  STATES      = 6;
+    localparam int  STATES      = 12;
     localparam int  CHECK_EDGES = 5;
 
     logic CLK   = 1'b0;
@@ -20,9 +20,11 @@ module cal_sar_reset;
     // One logic per input state
     // ------------------------------------------------------------------
 
-    // CAL_EN low and high against CMP 0, 1 and unknown, state 0 rightmost
-    logic [STATES-1:0] enable     = 6'b111000;
-    logic [STATES-1:0] comparator = 6'bx10x10;
+    // CAL_EN low and high against CMP 0, 1 and unknown, awake and asleep,
+    // state 0 rightmost
+    logic [STATES-1:0] enable     = 12'b111000_111000;
+    logic [STATES-1:0] comparator = 12'bx10x10_x10x10;
+    logic [STATES-1:0] sleep      = 12'b111111_000000;
     logic [8:0]        outputs [0:STATES-1];
 
     for (genvar state = 0; state < STATES; state++) begin : states
@@ -34,6 +36,7 @@ module cal_sar_reset;
             .CLK       (CLK),
             .RST_N     (RST_N),
             .CAL_EN    (enable[state]),
+            .PD        (sleep[state]),
             .CMP       (comparator[state]),
             .CODE      (code),
             .CAL_DONE  (done),
@@ -57,8 +60,8 @@ module cal_sar_reset;
                 if (outputs[state][position] !== 1'b0 && outputs[state][position] !== 1'b1)
                     count++;
             if (count > 0)
-                $display("failure: %s, CAL_EN %b CMP %b, CAL_RANGE CAL_DONE CODE %b",
-                         point, enable[state], comparator[state], outputs[state]);
+                $display("failure: %s, CAL_EN %b PD %b CMP %b, CAL_RANGE CAL_DONE CODE %b",
+                         point, enable[state], sleep[state], comparator[state], outputs[state]);
             unknown_outputs += count;
         end
     endtask

@@ -10,16 +10,18 @@
 .include clock.spice
 .include logic.spice
 
-xdut VDD 0 INP INN IREF CLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CMP OUTP OUTN
+xdut VDD 0 INP INN IREF CLK PD CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CMP OUTP OUTN
 + cielinkrx
 
 * ----------------------------------------------------------------------
 * Added current ramp
 * ----------------------------------------------------------------------
 
-* Half the differential current on each side, from -5 uA to +5 uA in all,
-* once the search has ended.
+* Half the differential current on each side, from -5 uA up to +5 uA and
+* back down from ramp_start, which each bench sets after its search. The
+* residual is the mean of the two crossings, which cancels the delay of the
+* TIA and limiter.
 vaddp    VDD  ADDP 0
 vaddn    VDD  ADDN 0
-iaddp    ADDP INP  pwl(0 0 {begin + 790n} 0 {begin + 800n} -2.5u {begin + 1800n}  2.5u)
-iaddn    ADDN INN  pwl(0 0 {begin + 790n} 0 {begin + 800n}  2.5u {begin + 1800n} -2.5u)
+iaddp    ADDP INP  pwl(0 0 {ramp_start - 10n} 0 {ramp_start} -2.5u {ramp_start + 250n}  2.5u {ramp_start + 500n} -2.5u)
+iaddn    ADDN INN  pwl(0 0 {ramp_start - 10n} 0 {ramp_start}  2.5u {ramp_start + 250n} -2.5u {ramp_start + 500n}  2.5u)

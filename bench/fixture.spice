@@ -23,6 +23,13 @@ iref     VDD  IREF  dc 20u
 creference IREF 0   1p
 
 * ----------------------------------------------------------------------
+* Power-down
+* ----------------------------------------------------------------------
+
+* Each bench sets its own POWERDOWN source, low when awake.
+rpowerdown POWERDOWN PD 1k
+
+* ----------------------------------------------------------------------
 * Next slicer
 * ----------------------------------------------------------------------
 

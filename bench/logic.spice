@@ -25,8 +25,8 @@ renable  ENABLESOURCE CAL_EN 1k
 * Bridges and logic
 * ----------------------------------------------------------------------
 
-ainputs  [CMP CAL_EN RST_N CLK] [cmp_d enable_d reset_d clock_d] to_logic
-alogic   [cmp_d enable_d reset_d clock_d]
+ainputs  [PD CMP CAL_EN RST_N CLK] [sleep_d cmp_d enable_d reset_d clock_d] to_logic
+alogic   [sleep_d cmp_d enable_d reset_d clock_d]
 +        [range_d done_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d]
 +        cal_logic
 aoutputs [range_d done_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d]

@@ -12,8 +12,9 @@
 
 * The dc value sets the operating point that the ramp must reach.
 vdd      VDD  0 dc {vdd} pwl(0 0 1u {vdd})
+vpowerdown POWERDOWN 0 0
 
-xdut VDD 0 INP INN IREF CLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CMP OUTP OUTN
+xdut VDD 0 INP INN IREF CLK PD CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CMP OUTP OUTN
 + cielinkrx
 
 * ----------------------------------------------------------------------

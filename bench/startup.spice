@@ -8,17 +8,19 @@
 
 * The supply is in range at 1 us, RST_N rises at 1.9 us and CAL_EN at
 * 2.0 us, the earliest that the datasheet allows.
-.param begin = 1.8u
+.param begin      = 1.8u
+.param ramp_start = {begin + 720n}
 .param imbalance_ua = 8
 .include calibration.spice
 
 vdd      VDD  0 pwl(0 0 1u {vdd})
+vpowerdown POWERDOWN 0 0
 
 .control
 set num_threads=1
 set filetype=binary
 save OUTP OUTN CLK xdut.xcomparator.prep xdut.xcomparator.pren CAL_EN CAL_DONE CAL_RANGE CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 vaddp#branch vaddn#branch
-tran 0.1n 3.62u 0 0.5n
+tran 0.1n 3.03u 0 0.5n
 write cal.raw OUTP OUTN CLK xdut.xcomparator.prep xdut.xcomparator.pren CAL_EN CAL_DONE CAL_RANGE CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 vaddp#branch vaddn#branch
 .endc
 .end

@@ -12,9 +12,10 @@
 .include headroom.spice
 
 vdd      VDD  0 {vdd}
+vpowerdown POWERDOWN 0 0
 rclock   VDD  CLK  50
 
-xdut VDD 0 INP INN IREF CLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CMP OUTP OUTN
+xdut VDD 0 INP INN IREF CLK PD CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CMP OUTP OUTN
 + cielinkrx
 
 * ----------------------------------------------------------------------

@@ -11,6 +11,7 @@
 .include code.spice
 
 vdd      VDD  0 {vdd}
+vpowerdown POWERDOWN 0 0
 rclock   VDD  CLK  50
 
 * ----------------------------------------------------------------------
@@ -20,10 +21,10 @@ rclock   VDD  CLK  50
 * The blocks are placed one by one, as in the top cell, because the probe
 * must sit between the feedback resistors and the gates, inside the top.
 xcore       INP INN FBP FBN TIAP TIAN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6
-+           IBTIA IBDAC VDD 0 core
++           IBTIA IBDAC RELEASE VDD 0 core
 xlimiter    TIAP TIAN OUTP OUTN IBLIM VDD 0 limiter
-xcomparator OUTP OUTN CLK CMP IBCMP VDD 0 comparator
-xbias       IREF IBTIA IBDAC IBLIM IBCMP VDD 0 bias
+xcomparator OUTP OUTN CLK PD CMP IBCMP VDD 0 comparator
+xbias       IREF PD IBTIA IBDAC IBLIM IBCMP RELEASE VDD 0 bias
 cwinp    INP  0  4f
 cwinn    INN  0  4f
 cwtiap   TIAP 0  3f

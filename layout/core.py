@@ -231,6 +231,9 @@ def draw():
     edge_port(cell, "IBDAC", WIRE / 2, tracks["IBIAS"])
     edge_port(cell, "FBP", WIRE / 2, jog)
     edge_port(cell, "FBN", width - WIRE / 2, jog)
+    release = pins["RELEASE"][0][1]
+    track(cell, WIRE / 2, release[0], (release[1] + release[3]) / 2)
+    edge_port(cell, "RELEASE", WIRE / 2, (release[1] + release[3]) / 2)
     for bit in range(7):
         x0, y0, x1, y1 = upper[f"CODE{bit}"][0][1]
         edge_port(cell, f"CODE{bit}", width - WIRE / 2, (y0 + y1) / 2)

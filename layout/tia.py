@@ -62,6 +62,12 @@ STRIP_CLEAR   = 0.5
 GROUP_GAP     = 1.0
 TOP_GAP       = 0.6
 
+# input clamps, centre from the middle line and below the pair's channel
+CLAMP_X       = 14.5
+CLAMP_DROP    = 2.5
+CLAMP_SUPPLY  = 1.25    # VDD riser outside the clamp's diffusion
+WIRE          = 0.3
+
 
 def size_name(prefix, *values):
     """One cell name a size, so that two sizes never share a cached device."""
@@ -324,6 +330,49 @@ def draw():
                  sign * TAP_X, channel + TAP_WIDTH / 2)
         via(cell, sign * GROUND_X, channel)
 
+    # ------------------------------------------------------------------
+    # Input clamps, mirrored about the middle line
+    # ------------------------------------------------------------------
+
+    clamp = kit.device("pfet_01v8", size_name("tia_clamp", sizes["tia_clamp_width"],
+                                              sizes["tia_clamp_length"]),
+                       w=sizes["tia_clamp_width"], l=sizes["tia_clamp_length"], nf=1,
+                       guard=1, topc=1, botc=0, glc=1, grc=1, gtc=0, gbc=0)
+    (source_x, drain_x), clamp_half = stripes(clamp, "met1", extent(clamp, "diff")[3])
+    ring_x = min(b[0][0] for b in kit.shapes_of(clamp, "li"))
+    gate_pad = [b for b in kit.shapes_of(clamp, "met1") if b[0][1] > extent(clamp, "diff")[3]][0]
+    clamp_y = channel - CLAMP_DROP
+    gate_y = clamp_y + (gate_pad[0][1] + gate_pad[1][1]) / 2
+    drain_y = clamp_y
+    clamp_risers = []
+    for sign in (-1, 1):
+        x = sign * CLAMP_X
+        if sign < 0:
+            kit.place(cell, clamp, x, clamp_y)
+        else:
+            kit.place(cell, clamp, x, clamp_y, rotation=math.pi, x_reflection=True)
+
+        # source to the N ring in li, and up to the VDD rail in met1
+        outer = x - sign * source_x
+        ring = x - sign * ring_x
+        kit.rect(cell, "li", ring, clamp_y - 0.9, outer - sign * clamp_half, clamp_y - 0.6)
+        riser_x = x + sign * CLAMP_SUPPLY
+        kit.rect(cell, "met1", riser_x + sign * WIRE / 2, clamp_y - 1.0,
+                 outer - sign * clamp_half, clamp_y - 0.6)
+        clamp_risers.append(riser_x)
+
+        # drain across to the input trunk in met3
+        inner = x - sign * drain_x
+        kit.via_stack(cell, inner, drain_y, "met1", "met3")
+        kit.via_stack(cell, sign * INPUT_X, drain_y, "met2", "met3")
+        kit.rect(cell, "met3", min(inner, sign * INPUT_X) - WIRE / 2, drain_y - WIRE / 2,
+                 max(inner, sign * INPUT_X) + WIRE / 2, drain_y + WIRE / 2)
+
+        # gate up to the RELEASE line
+        kit.via_stack(cell, x, gate_y, "met1", "met3")
+    kit.rect(cell, "met3", -HALF_WIDTH, gate_y - WIRE / 2, HALF_WIDTH, gate_y + WIRE / 2)
+    pin("RELEASE", "met3", -HALF_WIDTH, gate_y - WIRE / 2, -HALF_WIDTH + 2 * WIRE, gate_y + WIRE / 2)
+
     # drains up to the output trunks
     drain_run = top + DRAIN_RUN
     for sign in (-1, 1):
@@ -417,8 +466,10 @@ def draw():
         via(cell, x, load_rows[load_row])
         pin(net, "met2", x - TRUNK / 2, height - RAIL, x + TRUNK / 2, height)
 
-    # VDD rail and load heads
+    # VDD rail, clamp risers and load heads
     pin("VDD", "met1", -HALF_WIDTH, height - RAIL, HALF_WIDTH, height)
+    for x in clamp_risers:
+        kit.rect(cell, "met1", x - WIRE / 2, clamp_y - 1.0, x + WIRE / 2, height - RAIL + OVERLAP)
     for sign, row in ((-1, 4), (1, 3)):
         lead(load_rows, load_ends, row, sign * SUPPLY_X[1], sign)
         kit.rect(cell, "met1", sign * SUPPLY_X[0], load_rows[row] - load_ends[row][2],

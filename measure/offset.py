@@ -131,27 +131,45 @@ def first_rise(time, values, threshold, after=0.0):
 class RampReading(NamedTuple):
     added:    np.ndarray
     begin:    float
+    peak:     float
     end:      float
     code:     int
     residual: float
     beyond:   bool
+    lag:      float
+
+
+def falling_residual(time, values, added, begin, end):
+    """residual_or_bound on a falling ramp, by turning both signs over."""
+    value, beyond = residual_or_bound(time, -np.asarray(values, dtype=float),
+                                      -np.asarray(added, dtype=float), begin, end)
+    return -value, beyond
 
 
 def ramp_reading(record, half, after, what):
     """Added-current ramp of a search bench, the code held and the residual.
 
-    The ramp must start after the time given, the enable or the end of the
-    search, which is named in the error.
+    The ramp rises from its lowest current to its highest and falls back.
+    The output crosses zero late on both halves by the same delay, so the
+    mean of the two crossings is the residual and half their difference is
+    the lag. The ramp must start after the time given, the enable or the
+    end of the search, which is named in the error.
     """
     time = record.scale.real
     added = (record["i(vaddp)"] - record["i(vaddn)"]).real
-    begin = time[np.argmin(added)]
-    end = time[np.argmax(added)]
-    if not after < begin < end:
+    first = int(np.argmin(added))
+    top = int(np.argmax(added))
+    last = top + int(np.argmin(added[top:]))
+    begin, peak, end = time[first], time[top], time[last]
+    if not after < begin:
         raise MeasureError(f"the ramp does not follow the {what}")
+    if not begin < peak < end:
+        raise MeasureError("the ramp does not rise and fall back")
     levels = [np.interp(begin, time, record[f"code{bit}"].real)
               for bit in range(7)]
     output = (record["outp"] - record["outn"]).real
-    residual, beyond = residual_or_bound(time, output, added, begin, end)
-    return RampReading(added, begin, end, code_from_levels(levels, half),
-                       residual, beyond)
+    rising, rising_beyond = residual_or_bound(time, output, added, begin, peak)
+    falling, falling_beyond = falling_residual(time, output, added, peak, end)
+    return RampReading(added, begin, peak, end, code_from_levels(levels, half),
+                       (rising + falling) / 2, rising_beyond or falling_beyond,
+                       (rising - falling) / 2)

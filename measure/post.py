@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ac, eye, noise, offset, prbs
+from . import ac, eye, noise, offset, prbs, sleep
 from .ac import MeasureError
 from .raw import RawFileError, find_plot, read_raw
 
@@ -19,6 +19,10 @@ NOISE_LIMIT  = 300e6
 SETTLE_BAND  = 5e-3
 RAMP_END     = 1e-6
 LATCH_RESET  = 5e-9
+
+# four clock periods of the power-down current, after the first two
+CURRENT_FROM = 100e-9
+CURRENT_TO   = 300e-9
 
 
 def show(name, value, digits=4):
@@ -78,20 +82,51 @@ def tia_loop(folder):
 # Start-up
 # ----------------------------------------------------------------------
 
+def operating_point(folder, name):
+    point = read_raw(folder / name)[0]
+    return {net: point[net][0].real for net in point.names}
+
+
 def powerup(folder):
-    point = read_raw(folder / "powerup_op.raw")[0]
+    targets = operating_point(folder, "powerup_op.raw")
     record = plot_of(folder, "powerup.raw", "Transient")
+    waves = {net: record[net].real for net in targets}
+    settled = sleep.settled_after(record.scale.real, waves, targets, RAMP_END, SETTLE_BAND)
+    show("settle_ns", (settled - RAMP_END) * 1e9)
+
+
+# ----------------------------------------------------------------------
+# Power-down
+# ----------------------------------------------------------------------
+
+RAIL_NODES = ("inp", "inn", "iref", "xdut.tiap", "xdut.tian", "xdut.ibtia",
+              "xdut.ibdac", "xdut.iblim", "xdut.ibcmp", "xdut.xbias.pgate",
+              "outp", "outn")
+
+
+def sleep_bench(folder):
+    targets = operating_point(folder, "sleep_op.raw")
+    record = plot_of(folder, "sleep.raw", "Transient")
     time = record.scale.real
-    latest = RAMP_END
-    for name in point.names:
-        target = point[name][0].real
-        wave = record[name].real
-        outside = np.nonzero(np.abs(wave - target) > SETTLE_BAND)[0]
-        if outside.size and outside[-1] == time.size - 1:
-            raise MeasureError(f"{name} has not settled by the end of the run")
-        if outside.size:
-            latest = max(latest, time[outside[-1] + 1])
-    show("settle_ns", (latest - RAMP_END) * 1e9)
+    supply = record["vdd"].real
+    worst, _ = sleep.excursion(time, supply, {net: record[net].real for net in RAIL_NODES})
+    inputs, _ = sleep.excursion(time, supply, {net: record[net].real for net in ("inp", "inn")})
+    show("excursion_mv", worst * 1e3)
+    show("input_excursion_mv", inputs * 1e3)
+
+    half = supply.max() / 2
+    asleep = offset.first_rise(time, record["pd"].real, half)
+    awake = offset.first_rise(time, -record["pd"].real, -half, asleep)
+    waves = {net: record[net].real for net in targets}
+    settled = sleep.settled_after(time, waves, targets, awake, SETTLE_BAND)
+    show("wakeup_ns", (settled - awake) * 1e9)
+
+
+def sleep_current(folder):
+    record = plot_of(folder, "sleep_current.raw", "Transient")
+    mean = sleep.mean_current(record.scale.real, record["i(vpin)"].real,
+                              CURRENT_FROM, CURRENT_TO)
+    show("idd_ua", mean * 1e6)
 
 
 # ----------------------------------------------------------------------
@@ -110,23 +145,28 @@ def cal(folder):
     done = offset.first_rise(time, record["cal_done"].real, half, enable)
     show("cal_time_ns", (done - enable) * 1e9)
 
-    added, begin, end, code, residual, beyond = offset.ramp_reading(
-        record, half, done, "search")
-    show("code", code)
+    reading = offset.ramp_reading(record, half, done, "search")
+    residual = reading.residual
+    show("code", reading.code)
     show("residual_ua", abs(residual) * 1e6)
     show("residual_signed_ua", residual * 1e6)
-    show("residual_beyond_ramp", int(beyond))
+    show("residual_beyond_ramp", int(reading.beyond))
 
     # The preamp output is read only while the latch has been in reset for
     # 5 ns, because kickback moves it while the latch decides.
-    if not beyond:
+    if not reading.beyond:
+        show("ramp_lag_ua", reading.lag * 1e6)
         quiet = offset.settled_high(time, record["clk"].real, half, LATCH_RESET)
         preamp = (record["xdut.xcomparator.prep"]
                   - record["xdut.xcomparator.pren"]).real
-        trip = offset.crossing_current(time, preamp, added, begin, end, quiet)
-        show("comparator_ua", (trip - residual) * 1e6)
-    show("precal_ua", abs(offset.offset_before(code, residual)) * 1e6)
-    show("cal_range", int(np.interp(begin, time, record["cal_range"].real) > half))
+        added = reading.added
+        rising = offset.crossing_current(time, preamp, added, reading.begin,
+                                         reading.peak, quiet)
+        falling = -offset.crossing_current(time, -preamp, -added, reading.peak,
+                                           reading.end, quiet)
+        show("comparator_ua", ((rising + falling) / 2 - residual) * 1e6)
+    show("precal_ua", abs(offset.offset_before(reading.code, residual)) * 1e6)
+    show("cal_range", int(np.interp(reading.begin, time, record["cal_range"].real) > half))
 
 
 def prbs_bench(folder):
@@ -147,12 +187,14 @@ def prbs_bench(folder):
 
 
 BENCHES = {
-    "tia_ac":    tia_ac,
-    "tia_noise": tia_noise,
-    "tia_loop":  tia_loop,
-    "powerup":   powerup,
-    "cal":       cal,
-    "prbs":      prbs_bench,
+    "tia_ac":        tia_ac,
+    "tia_noise":     tia_noise,
+    "tia_loop":      tia_loop,
+    "powerup":       powerup,
+    "sleep":         sleep_bench,
+    "sleep_current": sleep_current,
+    "cal":           cal,
+    "prbs":          prbs_bench,
 }
 
 

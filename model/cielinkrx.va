@@ -6,15 +6,15 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module cielinkrx (VDD, VSS, INP, INN, IREF, CLK,
+module cielinkrx (VDD, VSS, INP, INN, IREF, CLK, PD,
                   CODE0, CODE1, CODE2, CODE3, CODE4, CODE5, CODE6,
                   CMP, OUTP, OUTN);
 
     inout  VDD, VSS;
-    input  INP, INN, IREF, CLK;
+    input  INP, INN, IREF, CLK, PD;
     input  CODE0, CODE1, CODE2, CODE3, CODE4, CODE5, CODE6;
     output CMP, OUTP, OUTN;
-    electrical VDD, VSS, INP, INN, IREF, CLK;
+    electrical VDD, VSS, INP, INN, IREF, CLK, PD;
     electrical CODE0, CODE1, CODE2, CODE3, CODE4, CODE5, CODE6;
     electrical CMP, OUTP, OUTN;
 
@@ -60,14 +60,21 @@ module cielinkrx (VDD, VSS, INP, INN, IREF, CLK,
     parameter real comparator_resistance = 1e3      from (0:inf);
     parameter real reference_resistance  = 30e3     from (0:inf);
 
+    // power-down switches, from the schematic's device sizes
+    parameter real clamp_resistance      = 1.5e3    from (0:inf);
+    parameter real switch_resistance     = 700      from (0:inf);
+
     real thermal, half_tail, share, code, unit;
     real first_current, first_capacitance, first_share;
     real second_current, second_capacitance, second_share;
-    real decision;
+    real decision, awake;
 
     analog begin
         thermal   = 4 * `P_K * $temperature;
-        half_tail = tail_current / 2;
+
+        // Every bias current scales with awake, which PD takes to zero.
+        awake     = (1 - tanh((V(PD, VSS) - V(VDD, VSS) / 2) / code_width)) / 2;
+        half_tail = awake * tail_current / 2;
 
         // --------------------------------------------------------------
         // Input pair
@@ -85,8 +92,8 @@ module cielinkrx (VDD, VSS, INP, INN, IREF, CLK,
         // --------------------------------------------------------------
 
         // Each load carries half the tail at drain_drop below VDD.
-        I(VDD, tian) <+ half_tail + drain_conductance * (V(VDD, tian) - drain_drop);
-        I(VDD, tiap) <+ half_tail + drain_conductance * (V(VDD, tiap) - drain_drop);
+        I(VDD, tian) <+ half_tail + drain_conductance * (V(VDD, tian) - awake * drain_drop);
+        I(VDD, tiap) <+ half_tail + drain_conductance * (V(VDD, tiap) - awake * drain_drop);
         I(VDD, tian) <+ white_noise(thermal * drain_conductance, "load");
         I(VDD, tiap) <+ white_noise(thermal * drain_conductance, "load");
         I(tian, VSS) <+ drain_capacitance * ddt(V(tian, VSS));
@@ -112,6 +119,10 @@ module cielinkrx (VDD, VSS, INP, INN, IREF, CLK,
         I(INP, VSS) <+ input_capacitance * ddt(V(INP, VSS));
         I(INN, VSS) <+ input_capacitance * ddt(V(INN, VSS));
 
+        // clamps to VDD in power-down
+        I(INP, VDD) <+ (1 - awake) * V(INP, VDD) / clamp_resistance;
+        I(INN, VDD) <+ (1 - awake) * V(INN, VDD) / clamp_resistance;
+
         // --------------------------------------------------------------
         // DAC
         // --------------------------------------------------------------
@@ -126,9 +137,9 @@ module cielinkrx (VDD, VSS, INP, INN, IREF, CLK,
         code = code + 64 * (1 + tanh((V(CODE6, VSS) - V(VDD, VSS) / 2) / code_width)) / 2;
 
         // Code k sinks k + 1 units from INP and 129 - k from INN.
-        unit = dac_step / 2;
-        I(INP, VSS) <+ unit * (code + 1) - offset_current / 2;
-        I(INN, VSS) <+ unit * (129 - code) + offset_current / 2;
+        unit = awake * dac_step / 2;
+        I(INP, VSS) <+ unit * (code + 1) - awake * offset_current / 2;
+        I(INN, VSS) <+ unit * (129 - code) + awake * offset_current / 2;
         I(INP, VSS) <+ white_noise(dac_noise, "dac");
         I(INN, VSS) <+ white_noise(dac_noise, "dac");
 
@@ -136,7 +147,7 @@ module cielinkrx (VDD, VSS, INP, INN, IREF, CLK,
         // Limiter
         // --------------------------------------------------------------
 
-        first_current     = first_limit / first_resistance;
+        first_current     = awake * first_limit / first_resistance;
         first_capacitance = 1 / (`M_TWO_PI * first_resistance * first_pole);
         first_share = first_current / 2
                     * tanh(first_gain * V(tiap, tian) / first_limit);
@@ -147,7 +158,7 @@ module cielinkrx (VDD, VSS, INP, INN, IREF, CLK,
         I(midp, VSS) <+ first_capacitance * ddt(V(midp, VSS));
         I(midn, VSS) <+ first_capacitance * ddt(V(midn, VSS));
 
-        second_current     = second_limit / second_resistance;
+        second_current     = awake * second_limit / second_resistance;
         second_capacitance = 1 / (`M_TWO_PI * second_resistance * second_pole);
         second_share = second_current / 2
                      * tanh(second_gain * V(midp, midn) / second_limit);
@@ -167,7 +178,8 @@ module cielinkrx (VDD, VSS, INP, INN, IREF, CLK,
         decision = (1 + tanh((V(OUTP, OUTN) - comparator_offset) / comparator_width)) / 2;
         I(CMP, VSS) <+ (V(CMP, VSS) - decision * V(VDD, VSS)) / comparator_resistance;
 
-        I(IREF, VSS) <+ V(IREF, VSS) / reference_resistance;
+        I(IREF, VSS) <+ V(IREF, VSS) * (awake / reference_resistance
+                                        + (1 - awake) / switch_resistance);
     end
 
 endmodule

@@ -35,9 +35,11 @@
 + comparator_width      = 0.001
 + comparator_resistance = 1000
 + reference_resistance  = 3.679e+04
++ clamp_resistance      = 1500
++ switch_resistance     = 700
 
-.subckt cielinkrx VDD VSS INP INN IREF CLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CMP OUTP OUTN
-*.PININFO VDD:B VSS:B INP:I INN:I IREF:I CLK:I CODE0:I CODE1:I CODE2:I CODE3:I CODE4:I CODE5:I CODE6:I CMP:O OUTP:O OUTN:O
-nmodel VDD VSS INP INN IREF CLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CMP OUTP OUTN
+.subckt cielinkrx VDD VSS INP INN IREF CLK PD CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CMP OUTP OUTN
+*.PININFO VDD:B VSS:B INP:I INN:I IREF:I CLK:I PD:I CODE0:I CODE1:I CODE2:I CODE3:I CODE4:I CODE5:I CODE6:I CMP:O OUTP:O OUTN:O
+nmodel VDD VSS INP INN IREF CLK PD CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CMP OUTP OUTN
 + cielinkrx_va
 .ends cielinkrx

@@ -9,6 +9,7 @@ module cal_sar (
     input  logic       CLK,
     input  logic       RST_N,
     input  logic       CAL_EN,
+    input  logic       PD,
     input  logic       CMP,
     output logic [6:0] CODE,
     output logic       CAL_DONE,
@@ -51,8 +52,24 @@ module cal_sar (
         end
     end
 
-    // A CAL_EN already high at reset release counts as a rising edge
-    assign start = enable_chain[1] & ~enable_last;
+    // ------------------------------------------------------------------
+    // Power-down synchroniser
+    // ------------------------------------------------------------------
+
+    logic [1:0] sleep_chain;
+    logic       asleep;
+
+    // Taken as asleep until PD has been sampled, as CAL_EN is
+    always_ff @(posedge CLK or negedge reset_n) begin
+        if (!reset_n) sleep_chain <= 2'b11;
+        else          sleep_chain <= {sleep_chain[0], PD};
+    end
+
+    assign asleep = sleep_chain[1];
+
+    // A CAL_EN already high at reset release counts as a rising edge, and
+    // an edge seen while asleep is dropped.
+    assign start = enable_chain[1] & ~enable_last & ~asleep;
 
     // ------------------------------------------------------------------
     // Search
@@ -70,6 +87,9 @@ module cal_sar (
             trial     <= 7'b0000000;
             CAL_DONE  <= 1'b0;
             CAL_RANGE <= 1'b0;
+        end else if (asleep) begin
+            // A search cut short leaves CAL_DONE low and the code as it stands
+            trial     <= 7'b0000000;
         end else if (start) begin
             CODE      <= CODE_MIDDLE;
             trial     <= CODE_MIDDLE;

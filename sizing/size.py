@@ -63,6 +63,8 @@ def sizes(tables):
         ("tia_tail_length",         1,     "tail output resistance"),
         ("tia_tail_fingers",        2,     "6 um fingers"),
         ("tia_tail_ratio",          10,    "200 uA tail from 20 uA"),
+        ("tia_clamp_width",         2,     "20 uA of photocurrent at under 30 mV, ss_hot"),
+        ("tia_clamp_length",        0.15,  "least drain capacitance at the input"),
         ("dac_unit_width",          w(nfet, 16, 6.7, 0.3125e-6, 0.01),
                                            "gm/ID 6.7 at 0.3125 uA, 4.9 at ss_hot"),
         ("dac_unit_length",         16,    "unit sigma 1.1 %"),
@@ -90,6 +92,13 @@ def sizes(tables):
                                            "gm/ID 9.6 at 20 uA, VSG under 1.35 V at ss_cold"),
         ("bias_source_length",      2,     "output error under 5 % for VSD 0.7 to 1.5 V"),
         ("bias_source_fingers",     4,     "8 um fingers"),
+        ("bias_switch_width",       1,     "20 uA of IREF at under 20 mV"),
+        ("bias_switch_length",      0.15,  "logic minimum"),
+        ("bias_ready_pfet_width",   4,     "one eighth of a mirror, 2.5 uA"),
+        ("bias_ready_nfet_width",   3,     "one quarter of the TIA diode, 5 uA"),
+        ("bias_logic_nmos_width",   0.42,  "logic minimum"),
+        ("bias_logic_pmos_width",   0.84,  "twice the nfet"),
+        ("bias_logic_length",       0.15,  "logic minimum"),
     ]
     limiter = [
         ("limiter_unit_width",         w(nfet, 1, 19.3, 10e-6, 1.0),
@@ -126,7 +135,7 @@ def sizes(tables):
         ("comparator_logic_nmos_width",  1,     "SR latch and buffers"),
         ("comparator_logic_pmos_width",  2,     "twice the nfet, equal edges"),
         ("comparator_clock_nmos_width",  2,     "clock inverter, about 8 um of gate load"),
-        ("comparator_clock_pmos_width",  4,     "twice the nfet, equal edges"),
+        ("comparator_clock_pmos_width",  8,     "two in series, the drive of a 4 um inverter"),
         ("comparator_logic_length",      0.15,  "logic minimum"),
     ]
     return [("Core", core), ("Limiter", limiter), ("Comparator", comparator),

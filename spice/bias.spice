@@ -5,8 +5,8 @@
 
 .include sizes.spice
 
-.subckt bias IREF IBTIA IBDAC IBLIM IBCMP VDD VSS
-*.PININFO IREF:I IBTIA:O IBDAC:O IBLIM:O IBCMP:O VDD:B VSS:B
+.subckt bias IREF PD IBTIA IBDAC IBLIM IBCMP RELEASE VDD VSS
+*.PININFO IREF:I PD:I IBTIA:O IBDAC:O IBLIM:O IBCMP:O RELEASE:O VDD:B VSS:B
 
 * ----------------------------------------------------------------------
 * Reference diode and sink
@@ -70,13 +70,83 @@ xcomparator IBCMP PGATE VDD VDD sky130_fd_pr__pfet_01v8
 + ps={(bias_source_fingers+2)*(bias_source_width/bias_source_fingers+0.29)}
 
 * ----------------------------------------------------------------------
-* Wire loads
+* Power-down
 * ----------------------------------------------------------------------
 
-cwpgate PGATE VSS 10f
-cwibtia IBTIA VSS 20f
-cwibdac IBDAC VSS 20f
-cwiblim IBLIM VSS 20f
-cwibcmp IBCMP VSS 20f
+xpdinvn        PDB        PD       VSS        VSS  sky130_fd_pr__nfet_01v8   $ logic minimum
++ w={bias_logic_nmos_width} l={bias_logic_length} nf=1
++ ad={0.29*bias_logic_nmos_width} as={0.29*bias_logic_nmos_width}
++ pd={2*bias_logic_nmos_width+0.58} ps={2*bias_logic_nmos_width+0.58}
+xpdinvp        PDB        PD       VDD        VDD  sky130_fd_pr__pfet_01v8   $ logic minimum
++ w={bias_logic_pmos_width} l={bias_logic_length} nf=1
++ ad={0.29*bias_logic_pmos_width} as={0.29*bias_logic_pmos_width}
++ pd={2*bias_logic_pmos_width+0.58} ps={2*bias_logic_pmos_width+0.58}
+
+* The host's reference may stay on, so IREF goes to VSS in place of the
+* diode and the mirror gates go to VDD.
+xirefoff       IREF       PD       VSS        VSS  sky130_fd_pr__nfet_01v8   $ takes IREF in place of the diode
++ w={bias_switch_width} l={bias_switch_length} nf=1
++ ad={0.29*bias_switch_width} as={0.29*bias_switch_width}
++ pd={2*bias_switch_width+0.58} ps={2*bias_switch_width+0.58}
+xgateoff       PGATE      PDB      VDD        VDD  sky130_fd_pr__pfet_01v8   $ mirrors off
++ w={bias_switch_width} l={bias_switch_length} nf=1
++ ad={0.29*bias_switch_width} as={0.29*bias_switch_width}
++ pd={2*bias_switch_width+0.58} ps={2*bias_switch_width+0.58}
+
+* block diodes held at VSS
+xtiaoff        IBTIA      PD       VSS        VSS  sky130_fd_pr__nfet_01v8   $ least load on the bias line
++ w={bias_logic_nmos_width} l={bias_logic_length} nf=1
++ ad={0.29*bias_logic_nmos_width} as={0.29*bias_logic_nmos_width}
++ pd={2*bias_logic_nmos_width+0.58} ps={2*bias_logic_nmos_width+0.58}
+xdacoff        IBDAC      WAITING  VSS        VSS  sky130_fd_pr__nfet_01v8   $ least load on the bias line
++ w={bias_logic_nmos_width} l={bias_logic_length} nf=1
++ ad={0.29*bias_logic_nmos_width} as={0.29*bias_logic_nmos_width}
++ pd={2*bias_logic_nmos_width+0.58} ps={2*bias_logic_nmos_width+0.58}
+xlimiteroff    IBLIM      WAITING  VSS        VSS  sky130_fd_pr__nfet_01v8   $ least load on the bias line
++ w={bias_logic_nmos_width} l={bias_logic_length} nf=1
++ ad={0.29*bias_logic_nmos_width} as={0.29*bias_logic_nmos_width}
++ pd={2*bias_logic_nmos_width+0.58} ps={2*bias_logic_nmos_width+0.58}
+xcomparatoroff IBCMP      WAITING  VSS        VSS  sky130_fd_pr__nfet_01v8   $ least load on the bias line
++ w={bias_logic_nmos_width} l={bias_logic_length} nf=1
++ ad={0.29*bias_logic_nmos_width} as={0.29*bias_logic_nmos_width}
++ pd={2*bias_logic_nmos_width+0.58} ps={2*bias_logic_nmos_width+0.58}
+
+* ----------------------------------------------------------------------
+* Clamp release
+* ----------------------------------------------------------------------
+
+* RELEASE rises only once the TIA's diode takes more than half of its
+* mirror's current, so the input clamps stay shut while the tail current
+* returns. WAITING is held high through power-down.
+xreadyp        WAITING    PGATE    VDD        VDD  sky130_fd_pr__pfet_01v8   $ one eighth of a mirror
++ w={bias_ready_pfet_width} l={bias_source_length} nf=1
++ ad={0.29*bias_ready_pfet_width} as={0.29*bias_ready_pfet_width}
++ pd={2*bias_ready_pfet_width+0.58} ps={2*bias_ready_pfet_width+0.58}
+xreadyn        WAITING    IBTIA    VSS        VSS  sky130_fd_pr__nfet_01v8   $ one quarter of the TIA diode
++ w={bias_ready_nfet_width} l={tia_tail_length} nf=1
++ ad={0.29*bias_ready_nfet_width} as={0.29*bias_ready_nfet_width}
++ pd={2*bias_ready_nfet_width+0.58} ps={2*bias_ready_nfet_width+0.58}
+xwaithold      WAITING    PDB      VDD        VDD  sky130_fd_pr__pfet_01v8   $ high through power-down
++ w={bias_logic_pmos_width} l={bias_logic_length} nf=1
++ ad={0.29*bias_logic_pmos_width} as={0.29*bias_logic_pmos_width}
++ pd={2*bias_logic_pmos_width+0.58} ps={2*bias_logic_pmos_width+0.58}
+
+* RELEASE is NOR of PD and WAITING
+xreleasena     RELEASE    PD       VSS        VSS  sky130_fd_pr__nfet_01v8   $ logic minimum
++ w={bias_logic_nmos_width} l={bias_logic_length} nf=1
++ ad={0.29*bias_logic_nmos_width} as={0.29*bias_logic_nmos_width}
++ pd={2*bias_logic_nmos_width+0.58} ps={2*bias_logic_nmos_width+0.58}
+xreleasenb     RELEASE    WAITING  VSS        VSS  sky130_fd_pr__nfet_01v8   $ logic minimum
++ w={bias_logic_nmos_width} l={bias_logic_length} nf=1
++ ad={0.29*bias_logic_nmos_width} as={0.29*bias_logic_nmos_width}
++ pd={2*bias_logic_nmos_width+0.58} ps={2*bias_logic_nmos_width+0.58}
+xreleasepa     RELEASEMID PD       VDD        VDD  sky130_fd_pr__pfet_01v8   $ logic minimum
++ w={bias_logic_pmos_width} l={bias_logic_length} nf=1
++ ad={0.29*bias_logic_pmos_width} as={0.29*bias_logic_pmos_width}
++ pd={2*bias_logic_pmos_width+0.58} ps={2*bias_logic_pmos_width+0.58}
+xreleasepb     RELEASE    WAITING  RELEASEMID VDD  sky130_fd_pr__pfet_01v8   $ logic minimum
++ w={bias_logic_pmos_width} l={bias_logic_length} nf=1
++ ad={0.29*bias_logic_pmos_width} as={0.29*bias_logic_pmos_width}
++ pd={2*bias_logic_pmos_width+0.58} ps={2*bias_logic_pmos_width+0.58}
 
 .ends bias

@@ -8,17 +8,17 @@
 .include comparator.spice
 .include bias.spice
 
-.subckt cielinkrx VDD VSS INP INN IREF CLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CMP OUTP OUTN
-*.PININFO VDD:B VSS:B INP:I INN:I IREF:I CLK:I CODE0:I CODE1:I CODE2:I CODE3:I CODE4:I CODE5:I CODE6:I CMP:O OUTP:O OUTN:O
+.subckt cielinkrx VDD VSS INP INN IREF CLK PD CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CMP OUTP OUTN
+*.PININFO VDD:B VSS:B INP:I INN:I IREF:I CLK:I PD:I CODE0:I CODE1:I CODE2:I CODE3:I CODE4:I CODE5:I CODE6:I CMP:O OUTP:O OUTN:O
 
 * ----------------------------------------------------------------------
 * Blocks
 * ----------------------------------------------------------------------
 
-xcore       INP INN INP INN TIAP TIAN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 IBTIA IBDAC VDD VSS core
+xcore       INP INN INP INN TIAP TIAN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 IBTIA IBDAC RELEASE VDD VSS core
 xlimiter    TIAP TIAN OUTP OUTN IBLIM VDD VSS limiter
-xcomparator OUTP OUTN CLK CMP IBCMP VDD VSS comparator
-xbias       IREF IBTIA IBDAC IBLIM IBCMP VDD VSS bias
+xcomparator OUTP OUTN CLK PD CMP IBCMP VDD VSS comparator
+xbias       IREF PD IBTIA IBDAC IBLIM IBCMP RELEASE VDD VSS bias
 
 * ----------------------------------------------------------------------
 * Wire loads
@@ -36,5 +36,8 @@ cwoutn   OUTN VSS  4f
 * clock and decision, 100 um of met2 each
 cwclk    CLK  VSS  10f
 cwcmp    CMP  VSS  10f
+* power-down to the bias and comparator, clamp release to the core, 100 um of met2 each
+cwpd     PD      VSS  10f
+cwrelease RELEASE VSS 10f
 
 .ends cielinkrx

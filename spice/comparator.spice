@@ -4,8 +4,8 @@
 * ----------------------------------------------------------------------
 .include sizes.spice
 
-.subckt comparator INP INN CLK CMP IBIAS VDD VSS
-*.PININFO INP:I INN:I CLK:I CMP:O IBIAS:I VDD:B VSS:B
+.subckt comparator INP INN CLK PD CMP IBIAS VDD VSS
+*.PININFO INP:I INN:I CLK:I PD:I CMP:O IBIAS:I VDD:B VSS:B
 
 * Junction areas assume a shared drain and 0.29 um diffusions.
 
@@ -40,13 +40,23 @@ xloadn       VDD      PREP     VSS           sky130_fd_pr__res_high_po_0p69 $ 12
 + l={comparator_load_length}
 
 * ----------------------------------------------------------------------
-* Clock inverter
+* Clock gate
 * ----------------------------------------------------------------------
+* CLKL is NOR of CLK and PD, so the latch rests in reset through power-down
+* while the host's clock runs on.
 xclockn      CLKL     CLK      VSS      VSS  sky130_fd_pr__nfet_01v8      $ drives latch tail and resets
 + w={comparator_clock_nmos_width} l={comparator_logic_length} nf=1
 + ad={0.29*comparator_clock_nmos_width} as={0.29*comparator_clock_nmos_width}
 + pd={2*comparator_clock_nmos_width+0.58} ps={2*comparator_clock_nmos_width+0.58}
-xclockp      CLKL     CLK      VDD      VDD  sky130_fd_pr__pfet_01v8      $ drives latch tail and resets
+xgaten       CLKL     PD       VSS      VSS  sky130_fd_pr__nfet_01v8      $ as the clock nfet
++ w={comparator_clock_nmos_width} l={comparator_logic_length} nf=1
++ ad={0.29*comparator_clock_nmos_width} as={0.29*comparator_clock_nmos_width}
++ pd={2*comparator_clock_nmos_width+0.58} ps={2*comparator_clock_nmos_width+0.58}
+xgatep       CLKMID   PD       VDD      VDD  sky130_fd_pr__pfet_01v8      $ in series with the clock pfet
++ w={comparator_clock_pmos_width} l={comparator_logic_length} nf=1
++ ad={0.29*comparator_clock_pmos_width} as={0.29*comparator_clock_pmos_width}
++ pd={2*comparator_clock_pmos_width+0.58} ps={2*comparator_clock_pmos_width+0.58}
+xclockp      CLKL     CLK      CLKMID   VDD  sky130_fd_pr__pfet_01v8      $ drives latch tail and resets
 + w={comparator_clock_pmos_width} l={comparator_logic_length} nf=1
 + ad={0.29*comparator_clock_pmos_width} as={0.29*comparator_clock_pmos_width}
 + pd={2*comparator_clock_pmos_width+0.58} ps={2*comparator_clock_pmos_width+0.58}
@@ -189,11 +199,5 @@ xoutputp     CMP      HOLDB    VDD      VDD  sky130_fd_pr__pfet_01v8      $ driv
 + w={comparator_logic_pmos_width} l={comparator_logic_length} nf=1
 + ad={0.29*comparator_logic_pmos_width} as={0.29*comparator_logic_pmos_width}
 + pd={2*comparator_logic_pmos_width+0.58} ps={2*comparator_logic_pmos_width+0.58}
-
-* ----------------------------------------------------------------------
-* Wire load
-* ----------------------------------------------------------------------
-cwprep       PREP     VSS      2f
-cwpren       PREN     VSS      2f
 
 .ends comparator

@@ -62,10 +62,4 @@ xsecondloadp VDD      OUTP     VSS           sky130_fd_pr__res_high_po_1p41 $ 1.
 xsecondloadn VDD      OUTN     VSS           sky130_fd_pr__res_high_po_1p41 $ 1.3 kOhm, swing I2 R2
 + l={limiter_second_load_length}
 
-* ----------------------------------------------------------------------
-* Wire load
-* ----------------------------------------------------------------------
-cwmidp       MIDP     VSS      5f
-cwmidn       MIDN     VSS      5f
-
 .ends limiter

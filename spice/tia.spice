@@ -11,8 +11,8 @@
 .func tia_drain_perimeter(width, fingers) {2 * floor((fingers + 1) / 2) * (width / fingers + core_diffusion_length)}
 .func tia_source_perimeter(width, fingers) {2 * floor((fingers + 2) / 2) * (width / fingers + core_diffusion_length)}
 
-.subckt tia INP INN FBP FBN TIAP TIAN IBIAS VDD VSS
-*.PININFO INP:I INN:I FBP:B FBN:B TIAP:O TIAN:O IBIAS:I VDD:B VSS:B
+.subckt tia INP INN FBP FBN TIAP TIAN IBIAS RELEASE VDD VSS
+*.PININFO INP:I INN:I FBP:B FBN:B TIAP:O TIAN:O IBIAS:I RELEASE:I VDD:B VSS:B
 
 * ----------------------------------------------------------------------
 * Input pair
@@ -69,5 +69,20 @@ xtail TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8
 + as={tia_source_area(tia_tail_width, tia_tail_fingers)}
 + pd={tia_drain_perimeter(tia_tail_width, tia_tail_fingers)}
 + ps={tia_source_perimeter(tia_tail_width, tia_tail_fingers)}
+
+* ----------------------------------------------------------------------
+* Input clamps
+* ----------------------------------------------------------------------
+
+* Low RELEASE ties each input to VDD, so RF and RD have VDD at both ends
+* and light on the photodiodes circulates through the clamp.
+xclamp_inp INP RELEASE VDD VDD sky130_fd_pr__pfet_01v8
++ w={tia_clamp_width} l={tia_clamp_length}
++ ad={tia_drain_area(tia_clamp_width, 1)} as={tia_source_area(tia_clamp_width, 1)}
++ pd={tia_drain_perimeter(tia_clamp_width, 1)} ps={tia_source_perimeter(tia_clamp_width, 1)}
+xclamp_inn INN RELEASE VDD VDD sky130_fd_pr__pfet_01v8
++ w={tia_clamp_width} l={tia_clamp_length}
++ ad={tia_drain_area(tia_clamp_width, 1)} as={tia_source_area(tia_clamp_width, 1)}
++ pd={tia_drain_perimeter(tia_clamp_width, 1)} ps={tia_source_perimeter(tia_clamp_width, 1)}
 
 .ends tia

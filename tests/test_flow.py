@@ -7,7 +7,7 @@ import re
 
 import pytest
 
-from measure.flow import FlowError, parse_drc, parse_timing, routed_violations, worse_corner
+from flow.report import FlowError, parse_drc, parse_timing, routed_violations, worse_corner
 
 from .conftest import CASES
 

@@ -10,9 +10,9 @@ import sys
 import numpy as np
 import pytest
 
-from measure import fit, model
 from measure.ac import MeasureError
 from measure.raw import RawFileError, find_plot, read_raw
+from model import bench, fit
 
 from .conftest import ngspice_case
 
@@ -56,7 +56,7 @@ def two_port_runs(tmp_path_factory):
 def test_two_port_from_held_runs(two_port_runs):
     gate = find_plot(read_raw(two_port_runs / "model_two_port_gate.raw"), "AC")
     drain = find_plot(read_raw(two_port_runs / "model_two_port_drain.raw"), "AC")
-    found = fit.two_port(*model.held_admittances(gate, drain), FREQUENCY)
+    found = fit.two_port(*bench.held_admittances(gate, drain), FREQUENCY)
     for name, value in KNOWN.items():
         assert found[name] == pytest.approx(value, rel=0.01), name
 
@@ -135,7 +135,7 @@ def test_sensitivity_needs_noise():
 # ----------------------------------------------------------------------
 
 def test_drain_response_reads_the_bench_nets(drains_raw):
-    result = model.drain_response(drains_raw / "tia_drains_binary.raw",
+    result = bench.drain_response(drains_raw / "tia_drains_binary.raw",
                                   "v(xdut.tiap)", "v(xdut.tian)")
     assert result["bandwidth"] == pytest.approx(1 / (2 * np.pi * 1e-9), rel=0.02)
 
@@ -145,12 +145,12 @@ def test_truncated_raw_of_the_bench_fails(drains_raw, tmp_path):
     cut = tmp_path / "cut.raw"
     cut.write_bytes(blob[:len(blob) - 100])
     with pytest.raises(RawFileError):
-        model.drain_response(cut, "v(xdut.tiap)", "v(xdut.tian)")
+        bench.drain_response(cut, "v(xdut.tiap)", "v(xdut.tian)")
 
 
 def test_wrapper_takes_every_parameter():
-    values = {name: float(k + 1) for k, (name, _) in enumerate(model.PARAMETERS)}
-    text = model.wrapper(values)
+    values = {name: float(k + 1) for k, (name, _) in enumerate(bench.PARAMETERS)}
+    text = bench.wrapper(values)
     for name, value in values.items():
         assert f"+ {name}" in text
         assert f"= {value:.6e}" in text
@@ -159,8 +159,8 @@ def test_wrapper_takes_every_parameter():
 def test_bench_outside_signoff_fails(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
-    run = subprocess.run([sys.executable, "-m", "measure.model"],
-                         cwd=model.ROOT, capture_output=True, text=True)
+    run = subprocess.run([sys.executable, "-m", "model.bench"],
+                         cwd=bench.ROOT, capture_output=True, text=True)
     assert run.returncode != 0
     assert run.stderr.startswith("error: ")
     assert " = " not in run.stdout

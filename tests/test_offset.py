@@ -9,7 +9,7 @@ import pytest
 from measure.ac import MeasureError
 from measure.offset import (code_from_levels, crossing_current,
                             crossing_time, first_rise, offset_before,
-                            residual_or_bound, settled_high)
+                            ramp_reading, residual_or_bound, settled_high)
 
 BEGIN, END = 1e-6, 2e-6
 
@@ -136,3 +136,60 @@ def test_preamp_crossing_fails_on_bad_input():
     with pytest.raises(MeasureError, match="fewer than two"):
         crossing_current(time, preamp, ramp(time), BEGIN, END,
                          np.zeros(time.size, dtype=bool))
+
+
+# ----------------------------------------------------------------------
+# Rising and falling ramp of a search bench
+# ----------------------------------------------------------------------
+
+class Record:
+    """The few vectors of a search bench's transient that ramp_reading reads."""
+
+    def __init__(self, time, vectors):
+        self.scale = time
+        self.vectors = vectors
+
+    def __getitem__(self, name):
+        return self.vectors[name]
+
+
+def triangle_record(offset_ua, delay, code=77, falls=True):
+    """Triangle of added current from -5 uA to +5 uA and back, and an output
+    that follows input plus offset late by delay."""
+    time = np.linspace(0, 1.3e-6, 26001)
+    corners = [0, 710e-9, 720e-9, 970e-9, 1220e-9, 1.3e-6]
+    levels = [0, 0, -5e-6, 5e-6, -5e-6 if falls else 5e-6, -5e-6 if falls else 5e-6]
+    added = np.interp(time, corners, levels)
+    late = np.interp(time - delay, corners, levels)
+    output = np.tanh(60e3 * (late + offset_ua * 1e-6) / 0.3) * 0.3
+    vectors = {"i(vaddp)": added / 2, "i(vaddn)": -added / 2,
+               "outp": output / 2, "outn": -output / 2}
+    for bit in range(7):
+        vectors[f"code{bit}"] = np.full(time.size, 1.8 * ((code >> bit) & 1))
+    return Record(time, vectors)
+
+
+@pytest.mark.parametrize("offset_ua", [0.6, -0.6, 1.9, -3.0])
+def test_triangle_cancels_the_delay(offset_ua):
+    # 2 ns late on a ramp of 0.04 uA/ns reads 0.08 uA off on each half
+    reading = ramp_reading(triangle_record(offset_ua, 2e-9), 0.9, 500e-9, "search")
+    assert not reading.beyond
+    assert reading.residual == pytest.approx(-offset_ua * 1e-6, abs=3e-9)
+    assert reading.lag == pytest.approx(0.08e-6, abs=3e-9)
+    assert reading.code == 77
+
+
+def test_triangle_beyond_its_reach():
+    reading = ramp_reading(triangle_record(7.0, 2e-9), 0.9, 500e-9, "search")
+    assert reading.beyond
+    assert reading.residual == pytest.approx(-5e-6)
+
+
+def test_ramp_that_never_falls_back_fails():
+    with pytest.raises(MeasureError, match="rise and fall"):
+        ramp_reading(triangle_record(0.5, 2e-9, falls=False), 0.9, 500e-9, "search")
+
+
+def test_ramp_before_the_search_ends_fails():
+    with pytest.raises(MeasureError, match="does not follow the search"):
+        ramp_reading(triangle_record(0.5, 2e-9), 0.9, 800e-9, "search")

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# measure/fit.py
+# model/fit.py
 # Model parameters from block runs, and model figures
 # ----------------------------------------------------------------------
 
@@ -7,7 +7,7 @@ import math
 
 import numpy as np
 
-from .ac import MeasureError
+from measure.ac import MeasureError
 
 BOLTZMANN = 1.380649e-23
 KELVIN    = 273.15

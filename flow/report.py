@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# measure/flow.py
+# flow/report.py
 # Routed calibration logic, slack at both corners and routing check
 # ----------------------------------------------------------------------
 

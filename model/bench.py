@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# measure/model.py
+# model/bench.py
 # Model fit from block runs, and model against transistors
 # ----------------------------------------------------------------------
 
@@ -12,9 +12,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ac, fit, noise, offset
-from .ac import MeasureError
-from .raw import RawFileError, find_plot, read_raw
+from measure import ac, noise, offset
+from measure.ac import MeasureError
+from measure.raw import RawFileError, find_plot, read_raw
+
+from . import fit
 
 ROOT     = Path(__file__).resolve().parent.parent
 OSDI     = ROOT / "build" / "model" / "cielinkrx.osdi"
@@ -154,11 +156,12 @@ ASSEMBLY = f"""
 vdd      VDD  0     {{vdd}}
 rclock   VDD  CLK   50
 iref     VDD  IREF  dc {REFERENCE}
+vpowerdown PD 0     0
 .include {BENCH / 'code.spice'}
 
-xcore       INP INN INP INN TIAP TIAN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 IBTIA IBDAC VDD 0 core
-xcomparator OUTP OUTN CLK CMP IBCMP VDD 0 comparator
-xbias       IREF IBTIA IBDAC IBLIM IBCMP VDD 0 bias
+xcore       INP INN INP INN TIAP TIAN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 IBTIA IBDAC RELEASE VDD 0 core
+xcomparator OUTP OUTN CLK PD CMP IBCMP VDD 0 comparator
+xbias       IREF PD IBTIA IBDAC IBLIM IBCMP RELEASE VDD 0 bias
 """
 
 # The slicer's 30 fF belongs to the bench fixture, which loads the model
@@ -300,10 +303,11 @@ def limiter_runs(runner, levels):
 vdd      VDD  0     {{vdd}}
 rclock   VDD  CLK   50
 iref     VDD  IREF  dc {REFERENCE}
+vpowerdown PD 0     0
 
 xlimiter    LIMP LIMN OUTP OUTN IBLIM VDD 0 limiter
-xcomparator OUTP OUTN CLK CMP IBCMP VDD 0 comparator
-xbias       IREF IBTIA IBDAC IBLIM IBCMP VDD 0 bias
+xcomparator OUTP OUTN CLK PD CMP IBCMP VDD 0 comparator
+xbias       IREF PD IBTIA IBDAC IBLIM IBCMP RELEASE VDD 0 bias
 
 * The core's bias inputs are held at its operating point, which keeps the
 * mirror as in the receiver and the sweep short.
@@ -417,9 +421,10 @@ RECEIVER = """
 .include {bench}/code.spice
 
 vdd      VDD  0 {{vdd}}
+vpowerdown POWERDOWN 0 0
 rclock   VDD  CLK  50
 
-xdut VDD 0 INP INN IREF CLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CMP OUTP OUTN
+xdut VDD 0 INP INN IREF CLK PD CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CMP OUTP OUTN
 + cielinkrx
 """.format(bench=BENCH)
 
@@ -511,7 +516,7 @@ def search_deck(runner, parameters, imbalance_ua, name, ramp_ua=None):
     residuals beyond the DAC range are measured rather than bounded.
     """
     deck = title(f"model: search at {imbalance_ua:g} uA") + runner.plain() \
-        + wrapper(parameters) + "\n.param begin = 0\n" \
+        + wrapper(parameters) + "\n.param begin = 0\n.param ramp_start = 720n\n" \
         + f".param imbalance_ua = {imbalance_ua:g}\n"
     runner.bench_files("calibration.spice", "fixture.spice", "clock.spice",
                        "logic.spice")
@@ -526,19 +531,19 @@ def search_deck(runner, parameters, imbalance_ua, name, ramp_ua=None):
 .include clock.spice
 .include logic.spice
 
-xdut VDD 0 INP INN IREF CLK CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CMP OUTP OUTN
+xdut VDD 0 INP INN IREF CLK PD CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CMP OUTP OUTN
 + cielinkrx
 
-* added current ramp to {ramp_ua:g} uA either way, half on each side
+* added current ramp to {ramp_ua:g} uA either way and back, half on each side
 vaddp    VDD  ADDP 0
 vaddn    VDD  ADDN 0
-iaddp    ADDP INP  pwl(0 0 {{begin + 790n}} 0 {{begin + 800n}} -{half:g}u {{begin + 1800n}}  {half:g}u)
-iaddn    ADDN INN  pwl(0 0 {{begin + 790n}} 0 {{begin + 800n}}  {half:g}u {{begin + 1800n}} -{half:g}u)
+iaddp    ADDP INP  pwl(0 0 {{ramp_start - 10n}} 0 {{ramp_start}} -{half:g}u {{ramp_start + 250n}}  {half:g}u {{ramp_start + 500n}} -{half:g}u)
+iaddn    ADDN INN  pwl(0 0 {{ramp_start - 10n}} 0 {{ramp_start}}  {half:g}u {{ramp_start + 250n}} -{half:g}u {{ramp_start + 500n}}  {half:g}u)
 """
-    deck += "\nvdd      VDD  0 {vdd}\n"
+    deck += "\nvdd      VDD  0 {vdd}\nvpowerdown POWERDOWN 0 0\n"
     steps = [osdi_load(), "set filetype=binary",
              f"save {SEARCH_NETS}",
-             "tran 0.1n 1.82u 0 0.5n",
+             "tran 0.1n 1.23u 0 0.5n",
              f"write {name}.raw {SEARCH_NETS}"]
     return deck + control(*steps)
 
@@ -657,7 +662,7 @@ def fit_at(process, temp):
         "",
         "[[bench]]",
         'name    = "model_fit"',
-        'command = "python3 -m measure.model --fit-only"',
+        'command = "python3 -m model.bench --fit-only"',
         'cell    = ["core", "limiter", "comparator", "bias"]',
     ]) + "\n")
     out = FIT_OUT / name

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# measure/imbalance.py
+# model/imbalance.py
 # Model residual offset over an imbalance sweep
 # ----------------------------------------------------------------------
 
@@ -10,13 +10,14 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import model
-from .ac import MeasureError
-from .raw import RawFileError
+from measure.ac import MeasureError
+from measure.raw import RawFileError
+
+from . import bench
 
 CONFIG = Path("build/imbalance/imbalance.toml")
 OUT    = Path("build/imbalance/run")
-RECORD = model.ROOT / "model" / "records" / "imbalance_tt.csv"
+RECORD = bench.ROOT / "model" / "records" / "imbalance_tt.csv"
 
 # steps of 5 uA, and both ends of the DAC range closely
 POINTS = sorted({5.0 * k for k in range(-9, 10)} | {-41.0, -39.0, 39.0, 41.0})
@@ -28,7 +29,7 @@ RAMP_UA = 20.0
 
 def commit():
     def git(*words):
-        result = subprocess.run(["git", *words], cwd=model.ROOT,
+        result = subprocess.run(["git", *words], cwd=bench.ROOT,
                                 capture_output=True, text=True)
         if result.returncode != 0:
             raise SystemExit(f"error: git {words[0]} failed: {result.stderr.strip()}")
@@ -43,13 +44,13 @@ def commit():
 # ----------------------------------------------------------------------
 
 def sweep():
-    runner = model.environment()
-    if not model.OSDI.is_file():
-        raise model.BenchError(f"{model.OSDI} is missing; build it with make all")
+    runner = bench.environment()
+    if not bench.OSDI.is_file():
+        raise bench.BenchError(f"{bench.OSDI} is missing; build it with make all")
     if os.environ.get("SIGNOFF_CORNER") != "tt":
-        raise model.BenchError("the record is made at tt only")
-    parameters = model.fit_parameters(runner)
-    model.show_parameters(parameters)
+        raise bench.BenchError("the record is made at tt only")
+    parameters = bench.fit_parameters(runner)
+    bench.show_parameters(parameters)
 
     lines = [f"# Residual offset of the model over an imbalance sweep at tt, "
              f"with the logic through d_cosim, made by make imbalance from "
@@ -57,7 +58,7 @@ def sweep():
              "imbalance_ua,code,cal_done,cal_range,residual_ua"]
     for point in POINTS:
         name = f"imbalance_{point:+05.1f}".replace("+", "p").replace("-", "m")
-        result = model.search(runner, parameters, point, RAMP_UA, name)
+        result = bench.search(runner, parameters, point, RAMP_UA, name)
         if result["beyond"]:
             raise MeasureError(f"the residual at {point:g} uA lies beyond "
                                f"the {RAMP_UA:g} uA ramp")
@@ -83,7 +84,7 @@ def write_config(path):
              "",
              "[[bench]]",
              'name    = "imbalance"',
-             'command = "python3 -m measure.imbalance --inside"',
+             'command = "python3 -m model.imbalance --inside"',
              'cell    = ["core", "limiter", "comparator", "bias"]']
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
@@ -116,7 +117,7 @@ def main():
         return outside()
     try:
         sweep()
-    except (model.BenchError, MeasureError, RawFileError) as error:
+    except (bench.BenchError, MeasureError, RawFileError) as error:
         print(f"error: imbalance: {error}", file=sys.stderr)
         return 1
     return 0
