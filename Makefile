@@ -15,7 +15,7 @@ unexport CORNER TEMP SEED
 BUILD   := build
 TABLES  := $(BUILD)/tables
 RTL_OUT := $(BUILD)/rtl
-GDS     := $(BUILD)/gds/core.gds
+BLOCKS  := core limiter comparator bias
 MODEL   := $(BUILD)/model/cielinkrx.osdi
 VENV    := $(BUILD)/venv
 PYTHON  := $(VENV)/bin/python
@@ -80,13 +80,19 @@ $(BUILD)/stimulus/prbs7.spice: measure/prbs.py | venv
 # Layout
 # ----------------------------------------------------------------------
 
-# The script runs each time, since a planted layout fault patches it in a copy.
+# The scripts run each time, since a planted layout fault patches one in a copy.
 gds: venv
-	$(PYTHON) -m layout.core --out $(GDS)
+	@for block in $(BLOCKS); do \
+	  $(PYTHON) -m layout.$$block --out $(BUILD)/gds/$$block.gds || exit 1; \
+	done
 
 layout: gds
-	$(SIGNOFF) run signoff/core.toml --only drc,lvs,pex
-	$(PYTHON) -m layout.plot $(GDS) doc/core_layout.png
+	@for block in $(BLOCKS); do \
+	  $(SIGNOFF) run signoff/$$block.toml --only drc,lvs,pex || exit 1; \
+	done
+	@for block in $(BLOCKS); do \
+	  $(PYTHON) -m layout.plot --cell $$block $(BUILD)/gds/$$block.gds doc/$${block}_layout.png || exit 1; \
+	done
 
 # ----------------------------------------------------------------------
 # Model
@@ -97,10 +103,10 @@ $(MODEL): model/cielinkrx.va
 	openvaf model/cielinkrx.va -o $@
 
 model: all venv
-	$(PYTHON) -m measure.model fit --corner $(CORNER) --temp $(TEMP)
+	$(PYTHON) -m model.bench fit --corner $(CORNER) --temp $(TEMP)
 
 imbalance: all venv
-	$(PYTHON) -m measure.imbalance
+	$(PYTHON) -m model.imbalance
 
 # ----------------------------------------------------------------------
 # Simulation
@@ -126,7 +132,7 @@ logic: venv
 	$(PYTHON) -m measure.logic --out $(BUILD)/logic
 
 flow: venv
-	$(PYTHON) -m measure.flow --out $(BUILD)/flow
+	$(PYTHON) -m flow.report --out $(BUILD)/flow
 
 # ----------------------------------------------------------------------
 # Tests and sign-off
