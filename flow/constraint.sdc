@@ -23,7 +23,7 @@ set_timing_derate -late  1.05
 # Drivers and loads
 # ----------------------------------------------------------------------
 
-set inputs  [get_ports {RST_N CAL_EN CMP}]
+set inputs  [get_ports {RST_N CAL_EN PD CMP}]
 set outputs [all_outputs]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
@@ -33,10 +33,10 @@ set_load 0.020 $outputs
 # Port budgets
 # ----------------------------------------------------------------------
 
-# RST_N and CAL_EN come from the host's registers on the same 20 MHz
+# RST_N, CAL_EN and PD come from the host's registers on the same 20 MHz
 # clock, which keep 20 % of the period for their own logic and wires.
-set_input_delay -clock clk -max [expr {0.2 * $period}] [get_ports {RST_N CAL_EN}]
-set_input_delay -clock clk -min 0.0                    [get_ports {RST_N CAL_EN}]
+set_input_delay -clock clk -max [expr {0.2 * $period}] [get_ports {RST_N CAL_EN PD}]
+set_input_delay -clock clk -min 0.0                    [get_ports {RST_N CAL_EN PD}]
 
 # The comparator decides while CLK is low, so CMP moves only after the
 # falling edge. Its latch is given 5 ns, several times its decision time.
