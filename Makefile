@@ -16,6 +16,7 @@ BUILD   := build
 TABLES  := $(BUILD)/tables
 RTL_OUT := $(BUILD)/rtl
 BLOCKS  := core limiter comparator bias
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MODEL   := $(BUILD)/model/cielinkrx.osdi
 VENV    := $(BUILD)/venv
 PYTHON  := $(VENV)/bin/python
@@ -152,8 +153,7 @@ signoff: all
 	@commit=$$(git rev-parse --short HEAD) || exit 1; \
 	  git diff --quiet HEAD || commit=$$commit-dirty; \
 	  echo $$commit > $(BUILD)/logs/signoff_commit.txt
-	@for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
+	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config > $(BUILD)/logs/signoff_$$name.log 2>&1; status=$$?; \
@@ -163,6 +163,8 @@ signoff: all
 	  case "$$verdict" in "SIGNOFF PASS"|"SIGNOFF PASS "*|"SIGNOFF OPEN"|"SIGNOFF OPEN "*) ;; \
 	    *) echo "error: $$config ended with '$$verdict' (exit $$status)" >&2; exit 1 ;; esac; \
 	done
+	@echo "== one-thread time of every step, planted faults included"
+	@$(PYTHON) -m measure.runtime --total $(patsubst signoff/%.toml,$(BUILD)/signoff/%,$(CONFIGS))
 	@echo "== signoff/pending"
 	@cat signoff/pending
 

@@ -21,11 +21,10 @@ from .raw import RawFileError, find_plot, read_raw
 from .run import eye_plot
 
 RUN          = "build/signoff/cielinkrx"
-CORE_RUN     = "build/signoff/core"
+BLOCK_RUNS   = "build/signoff"
 COMMIT_FILE  = "build/logs/signoff_commit.txt"
 RECORD       = "model/records/imbalance_tt.csv"
 CONFIG       = "signoff/cielinkrx.toml"
-CORE_CONFIG  = "signoff/core.toml"
 TEMPLATE     = "doc/datasheet.template.md"
 OUTPUT       = "doc/datasheet.md"
 README       = "README.md"
@@ -34,10 +33,20 @@ CLOCK        = "bench/clock.spice"
 STARTUP      = "bench/startup.spice"
 CALIBRATION  = "bench/calibration.spice"
 LOGIC        = "rtl/cal_sar.sv"
-LAYOUT_PLOT  = "core_layout.png"
+GDS_FOLDER   = "build/gds"
+
+# drawn blocks, each with its configuration of kind analog
+BLOCKS = {
+    "core":       "Core (TIA and DAC)",
+    "limiter":    "Limiter",
+    "comparator": "Comparator",
+    "bias":       "Bias",
+}
 
 README_START = "<!-- results: written by make datasheet -->"
 README_END   = "<!-- end of results -->"
+LAYOUT_START = "<!-- layout plots: written by make datasheet -->"
+LAYOUT_END   = "<!-- end of layout plots -->"
 
 RECORD_COLUMNS = ["imbalance_ua", "code", "cal_done", "cal_range", "residual_ua"]
 MODEL_BENCHES  = ("model", "logic", "flow")
@@ -54,7 +63,10 @@ PLOT_NAMES = {
     "eye":      "datasheet_eye.png",
     "cal":      "datasheet_cal.png",
     "residual": "datasheet_residual.png",
+    "sleep":    "datasheet_sleep.png",
 }
+POWER_DOWN_ROWS = ("powerdown_current", "powerdown_current_corners",
+                   "powerdown_rails", "wakeup", "wakeup_residual_offset")
 
 
 class DatasheetError(Exception):
@@ -340,8 +352,9 @@ def readme_table(rows):
 # Netlists of the runs
 # ----------------------------------------------------------------------
 
-def core_netlists(run):
-    """Runs of each bench and how many of them had the extracted core."""
+def run_netlists(run):
+    """Runs of each bench and how many of them had every listed block
+    extracted."""
     try:
         totals = {}
         for bench, _ in runtime.runs(run):
@@ -351,32 +364,45 @@ def core_netlists(run):
         raise DatasheetError(str(error)) from None
 
 
-def core_label(bench, totals, extracted):
+def netlist_label(bench, totals, extracted):
     count, done = totals.get(bench, 0), extracted.get(bench, 0)
     if count == 0:
         raise DatasheetError(f"the run has no runs of bench {bench}")
     if done == count:
-        return "extracted core"
+        return "extracted layout"
     if done == 0:
-        return "schematic core"
-    return f"core extracted in {done} of {count} runs"
+        return "schematic in part"
+    return f"every block extracted in {done} of {count} runs"
 
 
-def netlist_sentence(totals, extracted):
+def signoff_labels(path):
+    """The netlist labels that signoff gives the rows in values.csv."""
+    with open(need(path, "values file"), newline="") as handle:
+        return sorted({line["netlist"] for line in csv.DictReader(handle)
+                       if line.get("netlist")})
+
+
+def netlist_sentence(totals, extracted, labels, cells):
     count, done = sum(totals.values()), sum(extracted.values())
+    names = listing(cells)
     if done == count:
-        return (f"In all {count} deck runs of this sign-off run the core is "
-                "the netlist extracted from its layout, and the limiter, "
-                "comparator and bias are schematics, although signoff's own "
-                "table marks every row as on the schematic. The model bench's "
-                "transistor runs include the same netlists.")
-    mixed = ", ".join(f"{bench} {extracted.get(bench, 0)} of {totals[bench]}"
-                      for bench in sorted(totals)
-                      if extracted.get(bench, 0) != totals[bench])
-    return (f"The core is the netlist extracted from its layout in {done} of "
-            f"the {count} deck runs of this sign-off run and a schematic in the "
-            f"others ({mixed}), and the limiter, comparator and bias are "
-            "schematics in every run.")
+        text = (f"In all {count} deck runs of this sign-off run every listed "
+                f"block ({names}) is the netlist extracted from its layout, "
+                "and the model bench's transistor runs include the same "
+                "netlists.")
+    else:
+        mixed = ", ".join(f"{bench} {extracted.get(bench, 0)} of {totals[bench]}"
+                          for bench in sorted(totals)
+                          if extracted.get(bench, 0) != totals[bench])
+        text = (f"Every listed block ({names}) is the netlist extracted from "
+                f"its layout in {done} of the {count} deck runs of this "
+                f"sign-off run, and at least one is a schematic in the others "
+                f"({mixed}).")
+    if labels:
+        quoted = [f"'{label}'" for label in labels]
+        text += (f" signoff's own values file gives the rows the netlist "
+                 f"label {listing(quoted)}.")
+    return text
 
 
 # ----------------------------------------------------------------------
@@ -406,13 +432,14 @@ def shared_inputs(report, other):
     return shared, [name for name in shared if mine[name] != theirs[name]]
 
 
-def core_section(core_run, core_config, receiver_report, corners):
-    report = read_report(core_run)
-    area = report.get("figures", {}).get("core.area_um2")
+def block_section(name, block_run, block_config, receiver_report, corners):
+    """Checks and rows of a drawn block's own sign-off run."""
+    report = read_report(block_run)
+    area = report.get("figures", {}).get(f"{name}.area_um2")
     if area is None:
-        raise DatasheetError(f"{core_run}/report.json has no core.area_um2")
+        raise DatasheetError(f"{block_run}/report.json has no {name}.area_um2")
     skipped = report.get("not_run", [])
-    intro = [f"The core's own sign-off run ended {report['verdict']}."]
+    intro = [f"The {name}'s own sign-off run ended {report['verdict']}."]
     if skipped:
         intro.append(f"It did not run {listing(skipped)}.")
     shared, differ = shared_inputs(report, receiver_report)
@@ -421,31 +448,30 @@ def core_section(core_run, core_config, receiver_report, corners):
                      "receiver's run.")
     elif shared:
         intro.append("It read the same schematic files as the receiver's run.")
-    intro.append("Its checks and rows are listed below.")
+    intro.append(f"The other blocks of its benches are schematics. Its checks "
+                 "and rows are listed below.")
 
-    body = [["Area of the drawn core (core.area_um2)", f"{area:.0f} um2"],
+    body = [[f"Area ({name}.area_um2)", f"{area:.0f} um2"],
             ["Magic DRC and the kit's KLayout deck", check_text(report, "drc")],
             ["LVS in netgen", check_text(report, "lvs")]]
     if "spec" in skipped:
-        rows = unmeasured_rows(core_config)
+        rows = unmeasured_rows(block_config)
         for row in rows:
-            body.append([row.about, "not measured, the core's run did not "
+            body.append([row.about, "not measured, the block's run did not "
                          "run its spec rows"])
     else:
-        spec = Path(core_run) / "spec"
-        rows = spec_rows(core_config, read_table(spec / "table.md"),
+        spec = Path(block_run) / "spec"
+        rows = spec_rows(block_config, read_table(spec / "table.md"),
                          read_values(spec / "values.csv"))
-        totals, extracted = core_netlists(core_run)
         for row in rows:
             if not row.measured:
                 body.append([row.about, "not measured"])
                 continue
             cells = ", ".join(f"{corner} {corner_cell(row, corner)}"
                               for corner in corners if corner in row.values)
-            label = core_label(row.bench, totals, extracted)
             body.append([row.about, f"{row.status}, worst {row.worst} "
                          f"{row.unit} at {row.where} ({cells} {row.unit}), "
-                         f"{label}"])
+                         f"{name} extracted"])
     return " ".join(intro), table_lines(["Check", "Result"], body), rows
 
 
@@ -789,16 +815,16 @@ def readme_parts(text):
     return diagram.group(0), pins.group(0)
 
 
-def rewrite_readme(text, block):
-    """README with its results block between the markers replaced."""
-    start = text.find(README_START)
-    end = text.find(README_END)
+def rewrite_readme(text, block, start_marker=README_START, end_marker=README_END):
+    """README with a generated block between two markers replaced."""
+    start = text.find(start_marker)
+    end = text.find(end_marker)
     if start < 0 or end < 0:
-        missing = README_START if start < 0 else README_END
+        missing = start_marker if start < 0 else end_marker
         raise DatasheetError(f"README has no marker {missing}")
     if end < start:
-        raise DatasheetError("README's end of results comes before its start")
-    head = text[:start + len(README_START)]
+        raise DatasheetError(f"README's {end_marker} comes before {start_marker}")
+    head = text[:start + len(start_marker)]
     return f"{head}\n\n{block.strip()}\n\n{text[end:]}"
 
 
@@ -859,7 +885,7 @@ def model_section(rows, corners, record_caption):
     missing = [row for row in chosen if not row.measured]
     if len(missing) == len(chosen):
         notes.append("No row of the model or the logic holds a value in this run.")
-    notes.append(f"The residual offset over the imbalance sweep in section 7 "
+    notes.append(f"The residual offset over the imbalance sweep in section 8 "
                  f"comes from {record_caption}.")
     lines.append(" ".join(notes))
     return "\n".join(lines)
@@ -888,31 +914,72 @@ def wrap_paragraphs(text, width=LINE_WIDTH):
 # Generator
 # ----------------------------------------------------------------------
 
-def readme_results(source, config, args, totals, extracted, rows):
+def readme_results(source, config, args, sentence, rows, eye_figure):
     corner_words = listing(
         f"{corner['name']} ({corner['vdd']:g} V, {corner['temp']:g} C"
         + (f", {corner['res']} R and {corner['cap']} C" if "res" in corner else "")
         + ")" for corner in config["corner"])
+    runs = listing([f"`signoff run {args.config}`"]
+                   + [f"`signoff run {block_config(args, name)}`" for name in args.blocks])
     return wrap_paragraphs("\n".join([
         f"The table below is written by `make datasheet` from the {source}, "
-        f"which ran `signoff run {args.config}` and "
-        f"`signoff run {args.core_config}`. "
-        + netlist_sentence(totals, extracted)
+        f"which ran {runs}. " + sentence
         + f" Each row is the worst case over the corners {corner_words}, and "
         "the datasheet gives every corner's value.",
         "",
         *readme_table(rows),
+        "",
+        eye_figure,
     ]))
 
 
-def make_plots(run, folder, rows, corners, totals, extracted, record, commit):
-    """Plots of the run and the record, and their captions."""
+def sleep_plot(raw, png, title):
+    record = transient(raw)
+    try:
+        time = record.scale.real * 1e9
+        traces = [("PD", record["pd"].real), ("RELEASE", record["xdut.release"].real),
+                  ("INP", record["inp"].real), ("TIAP", record["xdut.tiap"].real),
+                  ("IBTIA", record["xdut.ibtia"].real)]
+    except RawFileError as error:
+        raise DatasheetError(f"{raw}: {error}") from None
+    plt = figure()
+    fig, axes = plt.subplots(figsize=FIGURE_SIZE, dpi=FIGURE_DPI)
+    for name, wave in traces:
+        axes.plot(time, wave, linewidth=0.8, label=name)
+    axes.set_xlabel("time (ns)")
+    axes.set_ylabel("level (V)")
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7, loc="center right")
+    fig.tight_layout()
+    fig.savefig(png)
+    plt.close(fig)
+
+
+def layout_plots(names, gds_folder, folder, commit):
+    """A plot of each block's GDS, and its caption line for the README."""
+    from layout import plot as layout_plot
+    lines = []
+    for name in names:
+        gds = need(Path(gds_folder) / f"{name}.gds", "layout")
+        png = Path(folder) / f"{name}_layout.png"
+        width, height = layout_plot.plot(gds, name, png,
+                                         f"{name}, drawn layout, {commit}")
+        lines.append(f"![{name} layout](doc/{png.name})\n\n*{name[0].upper()}"
+                     f"{name[1:]}, {width:.1f} um by {height:.1f} um, drawn "
+                     f"layout, from the GDS of the sign-off run of commit "
+                     f"{commit}.*")
+    return lines
+
+
+def make_plots(run, folder, rows, corners, labels, record, commit):
+    """Plots of the run and the record, their captions, and the README's
+    eye plot."""
     spec = run / "spec"
     source = f"sign-off run of commit {commit}"
-    layout = need(folder / LAYOUT_PLOT, "layout plot")
 
     # TIA response
-    tia_label = core_label("tia_ac", totals, extracted)
+    tia_label = labels("tia_ac")
     raws = {corner: need(spec / "tia_ac" / corner / "tia_ac.raw", "raw file")
             for corner in corners}
     tia_ac_plot(raws, folder / PLOT_NAMES["tia_ac"],
@@ -923,46 +990,90 @@ def make_plots(run, folder, rows, corners, totals, extracted, record, commit):
     if eye_row is None or not eye_row.measured:
         raise DatasheetError("the run has no eye_height value for the eye plot")
     eye_corner = eye_row.where.split()[0]
-    eye_label = core_label("prbs", totals, extracted)
+    eye_label = labels("prbs")
     eye_run_plot(need(spec / "prbs" / eye_corner / "prbs.raw", "raw file"),
                  folder / PLOT_NAMES["eye"],
                  f"Eye at {eye_corner}, {eye_label}, {commit}")
 
     # Calibration transient
     cal_folder, imbalance = nearest_cal_run(run)
-    cal_label = core_label("cal", totals, extracted)
+    cal_label = labels("cal")
     cal_plot(need(cal_folder / "cal.raw", "raw file"), folder / PLOT_NAMES["cal"],
              f"Calibration at tt, {imbalance:g} uA imbalance, {cal_label}, {commit}")
+
+    # Power-down and wake-up
+    sleep_label = labels("sleep")
+    sleep_plot(need(spec / "sleep" / "tt" / "sleep.raw", "raw file"),
+               folder / PLOT_NAMES["sleep"],
+               f"Power-down and wake-up at tt, {sleep_label}, {commit}")
 
     # Imbalance sweep of the model
     residual_plot(record, folder / PLOT_NAMES["residual"],
                   f"{record.description}, model with the logic, "
                   f"make imbalance {record.commit}")
 
-    return [
+    eye_text = (f"Eye at the limiter output at {eye_corner}, the corner of the "
+                f"smallest eye, {eye_label}, from the {source}.")
+    figures = [
         plot_caption(1, f"Differential transimpedance at the TIA drains at "
                      f"the four corners, {tia_label}, from the {source}.",
                      PLOT_NAMES["tia_ac"]),
-        plot_caption(2, f"Eye at the limiter output at {eye_corner}, the "
-                     f"corner of the smallest eye, {eye_label}, from the "
-                     f"{source}.", PLOT_NAMES["eye"]),
+        plot_caption(2, eye_text, PLOT_NAMES["eye"]),
         plot_caption(3, f"Search at tt with {imbalance:g} uA of imbalance, "
-                     f"then the added-current ramp that reads the residual "
-                     f"offset, {cal_label}, from the {source}.",
-                     PLOT_NAMES["cal"]),
-        plot_caption(4, f"Residual offset over the imbalance sweep at tt, "
+                     f"then the added-current ramp, up and back down, that "
+                     f"reads the residual offset, {cal_label}, from the "
+                     f"{source}.", PLOT_NAMES["cal"]),
+        plot_caption(4, f"Power-down from 100 ns to 500 ns at tt with both "
+                     f"photodiodes lit: the clamps hold INP at VDD, and "
+                     f"RELEASE rises once the TIA's bias is back, "
+                     f"{sleep_label}, from the {source}.", PLOT_NAMES["sleep"]),
+        plot_caption(5, f"Residual offset over the imbalance sweep at tt, "
                      f"with crosses where CAL_RANGE is high"
                      + (" and squares where CAL_DONE stayed low"
                         if (record.cal_done == 0).any() else "")
                      + ", from "
                      f"{record_source(record)}.", PLOT_NAMES["residual"]),
-        plot_caption(5, "Core layout, drawn, from make layout.", layout.name),
     ]
+    readme_eye = f"![Eye]({Path(folder).name}/{PLOT_NAMES['eye']})\n\n*{eye_text}*"
+    return figures, readme_eye
 
 
 def record_source(record):
     return (f"make imbalance of commit {record.commit}, Verilog-A model with "
             f"the logic")
+
+
+def block_run(args, name):
+    return Path(args.block_runs) / name
+
+
+def block_config(args, name):
+    return f"signoff/{name}.toml"
+
+
+def blocks_section(args, receiver_report, corners, commit, folder):
+    """A subsection of each drawn block, with its layout plot."""
+    parts, rows = [], []
+    layouts = layout_plots(args.blocks, args.gds, folder, commit)
+    for index, name in enumerate(args.blocks, start=1):
+        intro, table, block_rows = block_section(
+            name, block_run(args, name), load_config(block_config(args, name)),
+            receiver_report, corners)
+        rows += block_rows
+        figure_line = layouts[index - 1].replace("](doc/", "](")
+        parts.append(f"### 7.2.{index} {BLOCKS[name]}"
+                     f"\n\n{intro}\n\n" + "\n".join(table) + f"\n\n{figure_line}")
+    return "\n\n".join(parts), rows, layouts
+
+
+def power_down_section(rows, corners):
+    chosen = [row for row in rows if row.name in POWER_DOWN_ROWS]
+    if not chosen:
+        raise DatasheetError("the configuration has no power-down rows")
+    text = ("The power-down rows of the receiver's own configuration are "
+            "listed below with their value at each corner. They are the "
+            "project's rows, beyond the specification.")
+    return text + "\n\n" + "\n".join(results_table(chosen, corners))
 
 
 def generate(args):
@@ -978,22 +1089,30 @@ def generate(args):
     spec = run / "spec"
     rows = spec_rows(config, read_table(spec / "table.md"),
                      read_values(spec / "values.csv"))
+    labels = signoff_labels(spec / "values.csv")
     receiver_report = read_report(run)
-    core_intro, core_table, core_rows = core_section(
-        args.core, load_config(args.core_config), receiver_report, corners)
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    blocks_text, block_rows, layouts = blocks_section(
+        args, receiver_report, corners, commit, out.parent)
     record = read_record(args.imbalance)
-    totals, extracted = core_netlists(run)
+    totals, extracted = run_netlists(run)
+    cells = config.get("library", {}).get("cells", [])
+    sentence = netlist_sentence(totals, extracted, labels, cells)
     bench = bench_conditions(root)
     codes = logic_codes(root)
     readme_text = read_text(args.readme, "README")
     diagram, pins = readme_parts(readme_text)
     source = f"sign-off run of commit {commit}"
-    readme = rewrite_readme(readme_text, readme_results(
-        source, config, args, totals, extracted, rows + core_rows))
 
-    out = Path(args.out)
-    figures = make_plots(run, out.parent, rows, corners, totals, extracted,
-                         record, commit)
+    def label(name):
+        return netlist_label(name, totals, extracted)
+
+    figures, readme_eye = make_plots(run, out.parent, rows, corners, label,
+                                     record, commit)
+    readme = rewrite_readme(readme_text, readme_results(
+        source, config, args, sentence, rows + block_rows, readme_eye))
+    readme = rewrite_readme(readme, "\n\n".join(layouts), LAYOUT_START, LAYOUT_END)
 
     # Document
     vdd = [corner["vdd"] for corner in config["corner"]]
@@ -1015,13 +1134,12 @@ def generate(args):
         "pins":             pins,
         "corners":          "\n".join(corners_table(config)),
         "conditions":       "\n".join(conditions_table(bench)),
+        "power_down":       power_down_section(rows, corners),
         "netlists":         f"The receiver's sign-off run ended "
-                            f"{receiver_report['verdict']}. "
-                            + netlist_sentence(totals, extracted),
+                            f"{receiver_report['verdict']}. " + sentence,
         "results_notes":    results_notes(rows, corners),
         "results":          "\n".join(results_table(rows, corners)),
-        "core_intro":       core_intro,
-        "core":             "\n".join(core_table),
+        "blocks":           blocks_text,
         "plots":            "\n\n".join(figures),
         "supply":           supply_section(run, rows, bench),
         "model":            model_section(rows, corners, record_source(record)),
@@ -1036,11 +1154,13 @@ def generate(args):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="datasheet from a sign-off run")
     parser.add_argument("--run",          default=RUN)
-    parser.add_argument("--core",         default=CORE_RUN)
+    parser.add_argument("--block-runs",   default=BLOCK_RUNS)
+    parser.add_argument("--blocks",       nargs="+", default=list(BLOCKS),
+                        choices=list(BLOCKS))
+    parser.add_argument("--gds",          default=GDS_FOLDER)
     parser.add_argument("--commit-file",  default=COMMIT_FILE)
     parser.add_argument("--imbalance",    default=RECORD)
     parser.add_argument("--config",       default=CONFIG)
-    parser.add_argument("--core-config",  default=CORE_CONFIG)
     parser.add_argument("--template",     default=TEMPLATE)
     parser.add_argument("--out",          default=OUTPUT)
     parser.add_argument("--readme",       default=README)

@@ -131,11 +131,11 @@ def test_readme_without_marker_fails(marker):
 def arguments(tmp_path, run):
     commit = tmp_path / "signoff_commit.txt"
     commit.write_text("76846dc\n")
-    return Namespace(run=str(run), core=str(tmp_path / "core"),
+    return Namespace(run=str(run), block_runs=str(tmp_path / "blocks"),
+                     blocks=["core"], gds=str(tmp_path / "gds"),
                      commit_file=str(commit),
                      imbalance=str(tmp_path / "imbalance_tt.csv"),
                      config="tests/cases/datasheet_config.toml",
-                     core_config="signoff/core.toml",
                      template="doc/datasheet.template.md",
                      out=str(tmp_path / "doc" / "datasheet.md"),
                      readme=str(tmp_path / "README.md"))
@@ -193,3 +193,38 @@ def test_truncated_raw_fails(drains_raw, tmp_path):
     with pytest.raises(DatasheetError, match="cut off"):
         datasheet.tia_ac_plot({"tt": cut}, png, "test")
     assert not png.exists()
+
+
+# ----------------------------------------------------------------------
+# Netlists and layout plots
+# ----------------------------------------------------------------------
+
+def test_netlist_label_counts_runs_with_every_block_drawn():
+    totals = {"cal": 4, "prbs": 2, "sleep": 2}
+    extracted = {"cal": 4, "prbs": 1}
+    assert datasheet.netlist_label("cal", totals, extracted) == "extracted layout"
+    assert datasheet.netlist_label("prbs", totals, extracted) == \
+        "every block extracted in 1 of 2 runs"
+    assert datasheet.netlist_label("sleep", totals, extracted) == "schematic in part"
+    with pytest.raises(DatasheetError, match="no runs of bench tia_ac"):
+        datasheet.netlist_label("tia_ac", totals, extracted)
+
+
+def test_netlist_sentence_names_the_runs_with_a_schematic():
+    sentence = datasheet.netlist_sentence({"cal": 4, "prbs": 2}, {"cal": 4, "prbs": 1},
+                                          ["configured"], ["core", "bias"])
+    assert "in 5 of the 6 deck runs" in sentence
+    assert "(prbs 1 of 2)" in sentence
+    assert "'configured'" in sentence
+
+
+def test_layout_block_has_its_own_markers():
+    text = ("intro\n\n" + datasheet.LAYOUT_START + "\n\nold plot\n\n"
+            + datasheet.LAYOUT_END + "\n\nafter\n")
+    result = datasheet.rewrite_readme(text, "new plot", datasheet.LAYOUT_START,
+                                      datasheet.LAYOUT_END)
+    assert "old plot" not in result and "new plot" in result
+    assert result.endswith(datasheet.LAYOUT_END + "\n\nafter\n")
+    with pytest.raises(DatasheetError, match="no marker"):
+        datasheet.rewrite_readme("intro\n", "new plot", datasheet.LAYOUT_START,
+                                 datasheet.LAYOUT_END)

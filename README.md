@@ -3,7 +3,9 @@
 cielinkrx is a self-calibrating optical receiver front end on SKY130 for the
 plastic-fibre and optically isolated serial ports of a microcontroller family.
 It takes two on-chip photodiodes to a limited differential output at 250 Mb/s,
-from a 1.71 V to 1.89 V supply over -40 C to 105 C.
+from a 1.71 V to 1.89 V supply over -40 C to 105 C. Every analog block is
+drawn and simulated as extracted from its layout, and a power-down input lets
+the host put the macro to sleep with its calibration held.
 
 ## 1 Design
 
@@ -19,7 +21,7 @@ then holds it, so the receiver has no low-frequency cut-off.
 ```
         VDD          VDD
          |            |
-        PD_P         PD_N           photodiodes, 0.25 pF, 20 uA mean
+       DIODE_P      DIODE_N         photodiodes, 0.25 pF, 20 uA mean
          |            |
         INP          INN
    +-----+------------+-----+
@@ -31,31 +33,42 @@ then holds it, so the receiver has no low-frequency cut-off.
             |  cal_sar   |<----------------------------| preamp,    |
             |  (logic)   |                             | StrongARM, |
             +-----^------+                             | SR latch   |
-                  | CLK 20 MHz, CAL_EN, RST_N          +-----^------+
-                                                             | CLK
+                  | CLK 20 MHz, CAL_EN, RST_N, PD      +-----^------+
+                                                             | CLK, PD
    IREF 20 uA --> bias (mirror tree) --> currents into tia, dac, limiter, comparator
+                   ^  |
+                   PD +--> RELEASE to the input clamps in the core
 ```
 
 The blocks are hand-written SPICE subcircuits in `spice/`, sized by
-`spice/sizes.spice`, which `make size` writes from gm/ID tables. The core
-(TIA and DAC) is drawn by `layout/core.py`, and every bench simulates its
-extracted netlist.
+`spice/sizes.spice`, which `make size` writes from gm/ID tables. Each analog
+block is drawn by its own script in `layout/`, and every bench simulates the
+four extracted netlists. The top cell that joins them is still a schematic,
+with estimated wire loads between the blocks.
 
 | Block | File | Circuit |
 |---|---|---|
-| TIA | spice/tia.spice | nfet_01v8_lvt pair at 100 uA a side, 7 kOhm res_high_po loads, 14 kOhm res_high_po feedback from each drain to its own gate, each resistor two series strips as drawn |
+| TIA | spice/tia.spice | nfet_01v8_lvt pair at 100 uA a side, 7 kOhm res_high_po loads, 14 kOhm res_high_po feedback from each drain to its own gate, each resistor two series strips as drawn, a pfet_01v8 clamp from each input to VDD for power-down |
 | DAC | spice/dac.spice | 7-bit binary array of 0.3125 uA nfet_01v8 units (L = 16 um), switch pairs with local inverters, replica-biased output cascodes |
 | Core | spice/core.spice | TIA and DAC, the drawn cell |
 | Limiter | spice/limiter.spice | two resistively loaded nfet_01v8_lvt stages, 200 uA into 2.5 kOhm and 330 uA into 1.3 kOhm |
-| Comparator | spice/comparator.spice | preamp, StrongARM latch, buffers, NAND SR latch, clock inverter |
-| Bias | spice/bias.spice | 20 uA reference diode and pfet_01v8 mirrors into a diode inside each block |
+| Comparator | spice/comparator.spice | preamp, StrongARM latch, buffers, NAND SR latch, clock gate (NOR of CLK and PD) |
+| Bias | spice/bias.spice | 20 uA reference diode and pfet_01v8 mirrors into a diode inside each block, power-down switches and the clamp release |
 | Top | spice/cielinkrx.spice | the blocks and estimated wire loads |
-| Logic | rtl/cal_sar.sv | reset and enable synchronisers, search from code 64, MSB first |
+| Logic | rtl/cal_sar.sv | reset, enable and power-down synchronisers, search from code 64, MSB first |
 | Model | model/cielinkrx.va | Verilog-A model of the macro with the same ports, fitted at each corner from block runs |
 
 The DAC sinks 130 units (40.6 uA). One keep-alive unit on each summing node
 keeps its cascode biased at codes 0 and 127 and adds no differential current,
 so code k sinks k + 1 units from INP and 129 minus k from INN.
+
+In power-down the bias block takes IREF to VSS in place of its diode, turns
+every mirror off and holds the bias lines at VSS. The clamps tie both TIA
+inputs to VDD, so light on the photodiodes circulates through the clamps and
+no current flows in RF and RD. When PD falls, the bias block raises RELEASE,
+which opens the clamps, only once the TIA's bias diode takes more than half of
+its mirror's current. Opened at once, the clamps would let the inputs charge
+about 0.4 V above VDD while the tail current is still off.
 
 ## 2 Results
 
@@ -101,41 +114,63 @@ low R and low C), and the datasheet gives every corner's value.
 <!-- end of results -->
 
 The datasheet, `doc/datasheet.md`, is written by the same command from the same
-run. It gives each row's value at every corner, the Verilog-A model's agreement
-with the transistors, the logic's bench and routed timing, the drawn core's
-checks and the main plots. The eye at tt below comes from `make sim` on commit
-c84aa1b, with the extracted core.
-
-![Eye at the limiter output, tt, extracted core, from make sim](doc/eye_tt.png)
+run. It gives each row's value at every corner, the power-down figures, the
+Verilog-A model's agreement with the transistors, the logic's bench and routed
+timing, each drawn block's checks and the main plots.
 
 Items still open are listed in `signoff/pending`, each with its reason.
 
 ## 3 Layout
 
-The core is drawn by `layout/core.py` with gdstk. Each device comes from
-Magic's own SKY130 generator, called once per size through `layout/kit.py`,
-and the scripts place, mirror and wire the results. The core measures
-106.5 um by 186.1 um (19,824 um2, core.area_um2 of
-`signoff run signoff/core.toml`, drawn layout). The DAC's unit array is at the bottom, the
-DAC's switch column above it and the TIA at the top, and the whole cell is
-mirror-symmetric about its vertical centre line except for single wires that
-cross it. It has one VSS, and every port is labelled on metal in the top cell.
+Each analog block is drawn by a short gdstk script in `layout/`. Every device
+comes from Magic's own SKY130 generator, called once per size through
+`layout/kit.py`, and the scripts place, mirror and wire the results. Each
+block has one VSS, every port is labelled on metal in its top cell, and each
+has a sign-off configuration of its own (`signoff/BLOCK.toml`) with DRC, LVS,
+extraction and one locked row on that block. The sizes are listed below, from
+the BLOCK.area_um2 figure of each block's sign-off run of commit b5e7411 or
+later, drawn layout.
 
-The matching used in each block is listed below.
+| Block | Script | Size | Area |
+|---|---|---|---|
+| Core (TIA and DAC) | layout/core.py | 106.5 um by 186.1 um | 19,824 um2 |
+| Limiter | layout/limiter.py | 57.0 um by 97.0 um | 5,526 um2 |
+| Comparator | layout/comparator.py | 31.2 um by 52.8 um | 1,646 um2 |
+| Bias | layout/bias.py | 94.0 um by 32.7 um | 3,069 um2 |
+
+In the core the DAC's unit array is at the bottom, the DAC's switch column
+above it and the TIA at the top, and the whole cell is mirror-symmetric about
+its vertical centre line except for single wires that cross it. The matching
+used in each block is listed below.
 
 | Block | File | Arrangement |
 |---|---|---|
 | Input pair | layout/tia.py | cross-quad of two-finger halves (upper row A B, lower row B A), with a dummy finger at each row end |
 | RD and RF | layout/tia.py | each resistor as two series strips, the four strips of a pair in the order A B B A between dummy strips |
 | Tail mirror | layout/tia.py | one row of 13 cells with the diode in the middle and a dummy at each end |
+| Input clamps | layout/tia.py | one pfet with its own N ring on each side of the pair, mirrored about the centre line, drains joined to the input trunks in met3 |
 | DAC units | layout/dac_array.py | the 200 units (bits, spare, keep-alive pair, reference diode, pull-up sink and replica) in a 6 by 52 array inside a ring of 112 dummies; every group of four units is mirrored about both centre lines, and the single units sit in the two middle rows in pairs reflected through the centre |
 | Switches and cascodes | layout/dac_switches.py | each bit's switch pair in one row with the shared bit node in the middle and the two switches mirrored; the cascodes at the top edge, right under the TIA inputs, so that INP and INN are wired alike |
+| Limiter tail mirror | layout/limiter.py | three rows of 21 two-finger units, every row symmetric about the centre line with the diode units in the middle row, so that both tails are common-centroid about the diode, and dummies at the row ends |
+| Limiter pairs | layout/limiter.py | each pair a cross-quad of single fingers (upper row A B, lower row B A) with a dummy finger at each row end; the two stages in line, so that OUTP and OUTN run straight up to the top edge |
+| Limiter loads | layout/limiter.py | for each stage, four strips in the order dummy, A, B, dummy |
+| Comparator bias mirror | layout/comparator.py | one row of nine two-finger units (dummy, T, T, D, T, D, T, T, dummy), symmetric about the centre line |
+| Preamp pair | layout/comparator.py | cross-quad, each row one two-finger diffusion about a shared TAIL (upper row A B, lower row B A), with a dummy finger at each row end |
+| Preamp loads | layout/comparator.py | single strips in the order dummy, A, B, dummy |
+| StrongARM latch | layout/comparator.py | mirror-symmetric about the centre line, with the tail and CLKL on the axis; the clock gate split into halves either side of it |
+| Buffers and SR latch | layout/comparator.py | mirrored column for column about the centre line, the output inverter on one side |
+| Pfet diode and mirrors | layout/bias.py | one row of 22 single-finger units with the four diode fingers in the middle, every mirror's centroid on the diode's, and a dummy at each end |
+| Reference diode and sink | layout/bias.py | one row of six units in the order dummy, R, S, S, R, dummy |
+| Power-down and release logic | layout/bias.py | to one side of the mirror row, nfets on the VSS rail and pfets under the VDD rail |
 
-`make layout` draws the core, runs Magic DRC, netgen LVS and extraction
-through `signoff run signoff/core.toml --only drc,lvs,pex`, and writes the plot
-below from the GDS.
+`make layout` draws every block, runs Magic DRC, netgen LVS and extraction
+through `signoff run signoff/BLOCK.toml --only drc,lvs,pex` for each, and
+writes a plot of each block from its GDS. `make datasheet` writes the same
+plots from the GDS of the sign-off run that it reads, with the captions below.
 
-![Core layout, drawn, from make layout](doc/core_layout.png)
+<!-- layout plots: written by make datasheet -->
+
+<!-- end of layout plots -->
 
 ## 4 Operation
 
@@ -146,6 +181,12 @@ offset. CAL_EN must rise no earlier than 1 us after VDD is in range with IREF
 present, so that every block has settled before the first decision. The
 startup bench runs exactly this sequence.
 
+PD high puts the macro to sleep. The logic holds CODE, ignores a CAL_EN edge
+while PD is high, and ends a search that PD interrupts with CAL_DONE low. The
+same 1 us rule applies after PD falls, before the next CAL_EN or before data
+is trusted. The wake_cal bench runs a search, a power-down and the residual
+offset 1 us after PD falls, with the code held.
+
 The ports of the analog macro and of the logic are listed below.
 
 | Port | Block | Direction | Description |
@@ -154,6 +195,7 @@ The ports of the analog macro and of the logic are listed below.
 | INP, INN | macro | input | TIA inputs, photodiode anodes (cathodes at VDD) |
 | IREF | macro | input | 20 uA reference current sunk into the bias block |
 | CLK | macro, logic | input | 20 MHz; the comparator decides while CLK is low |
+| PD | macro, logic | input | power-down, active high, 1.8 V CMOS: every current off, the code held |
 | CODE[6:0] | logic to macro | | DAC code |
 | CMP | macro to logic | | comparator decision, held by the SR latch |
 | OUTP, OUTN | macro | output | limiter outputs, each loaded by 30 fF |
@@ -183,8 +225,8 @@ targets are listed below.
 |---|---|
 | `make tables` | gm/ID tables of nfet_01v8, nfet_01v8_lvt and pfet_01v8 into `build/tables` |
 | `make size` | rewrites `spice/sizes.spice` |
-| `make gds` | draws the core into `build/gds/core.gds` |
-| `make layout` | draws the core, runs DRC, LVS and extraction through signoff, and plots the layout |
+| `make gds` | draws every block into `build/gds/BLOCK.gds` |
+| `make layout` | draws every block, runs DRC, LVS and extraction through signoff, and plots each layout |
 | `make cal SEED=3` | calibration on transistors with the logic through d_cosim, mismatch samples 1 to SEED at tt |
 | `make mismatch` | the 10-seed mismatch run at tt, with each seed's residual and comparator offset |
 | `make crossed` | the block benches at the crossed corners, outside CI |
@@ -192,7 +234,7 @@ targets are listed below.
 | `make imbalance` | the residual offset over imbalances from -45 uA to +45 uA, with the model and the logic, into `model/records/imbalance_tt.csv` |
 | `make logic` | the self-checking logic bench and the reset test in Icarus |
 | `make flow` | the logic through the stock OpenROAD flow on sky130hd, timed at its slow and fast corners |
-| `make datasheet` | writes `doc/datasheet.md`, its plots and this README's results from the last sign-off run, running `make signoff` first when there is none |
+| `make datasheet` | writes `doc/datasheet.md`, its plots and this README's results and plots from the last sign-off run, running `make signoff` first when there is none |
 | `make unit` | the measurement tests |
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog, Magic, netgen,
@@ -203,27 +245,26 @@ environment in `build/venv` from `requirements.txt` (NumPy, Matplotlib, pytest
 and gdstk) before any Python target runs. The last line of `signoff run` says
 whether the design is signed off, and only `SIGNOFF PASS` is a sign-off.
 `.ci/run` installs the Debian packages that the project uses, then runs
-`make test`, which draws the core, runs both sign-off configurations and
-prints, after each run, the time of each bench and how many of its runs had
-the extracted core, and the time of each command bench.
-In a clean clone of commit 92d82e9 on 8 cores with an empty HOME, `.ci/run`
-took 6.0 minutes. The 52 ngspice deck runs of the receiver's sign-off took
-1255 s of one-thread time (cal 790 s, prbs 202 s, startup 201 s, the rest
-62 s), the command benches 140 s (flow 72 s, model 69 s over its four corners,
-logic 0.3 s), and the 4 runs of the core's sign-off 24 s.
+`make test`, which draws every block, runs the five sign-off configurations
+and prints, after each run, the time of each bench and how many of its runs had
+every listed block extracted, and the time of each command bench. It ends with
+the one-thread time of every step of every configuration, planted faults
+included.
+
+CI_TIME
 
 ## 6 Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | block subcircuits, the top cell and the generated sizes |
-| layout/ | layout scripts of the core and the layout plot |
+| layout/ | layout scripts of every block, the kit's device calls and the layout plot |
 | rtl/ | calibration logic |
-| model/ | Verilog-A model, its SPICE wrapper and the model's committed records |
-| flow/ | stock OpenROAD flow settings, constraints and corner timing of the logic |
+| model/ | Verilog-A model, its SPICE wrapper, its fit and bench command, the imbalance sweep and the committed records |
+| flow/ | stock OpenROAD flow settings, constraints, corner timing of the logic and the reader of its reports |
 | bench/ | ngspice benches, the d_cosim wrapper, the logic benches and the generated PRBS7 stimulus |
-| measure/ | raw-file reader, bench figures, the model fit, the logic and flow commands and the datasheet generator |
+| measure/ | raw-file reader, bench figures, the logic command, the run-time table and the datasheet generator |
 | sizing/ | gm/ID tables and sizing |
-| signoff/ | sign-off configurations of the receiver and the drawn core, the locked limits and the pending list |
+| signoff/ | sign-off configurations of the receiver and of each drawn block, the locked limits and the pending list |
 | tests/ | measurement tests, their cases and the planted faults |
 | doc/ | datasheet and its template, design review, design failures and plots |

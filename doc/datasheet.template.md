@@ -19,9 +19,12 @@ decides each bit, and then holds the code, so the receiver has no
 low-frequency cut-off. A resistively loaded limiter drives the outputs, and a
 bias block mirrors the reference current IREF into every block.
 
-The TIA and the DAC form the core, which is drawn and simulated as extracted
-from its layout. The limiter, comparator and bias are schematics with
-estimated wire loads, and the calibration logic is SystemVerilog.
+Every analog block is drawn: the core (the TIA with the DAC), the limiter,
+the comparator and the bias block. Each is simulated in every bench as
+extracted from its layout, and the top cell that joins them is a schematic
+with estimated wire loads between the blocks. The calibration logic is
+SystemVerilog. A power-down input, PD, turns every current off while the code
+is held.
 
 ## 2 Block diagram
 
@@ -70,12 +73,34 @@ the end of a search to the next start.
 
 CAL_RANGE rises with CAL_DONE when the search ends at code 0 or
 {{code_high}}. The offset may then lie beyond the reach of the DAC, and the
-residual offset may exceed its limit. The imbalance sweep in section 7 shows
+residual offset may exceed its limit. The imbalance sweep in section 8 shows
 where this happens.
 
-## 6 Results
+## 6 Power-down
 
-### 6.1 Receiver
+PD high puts the macro to sleep, for example while the host sleeps with its
+serial port off. The bias block then stops every mirror. IREF is taken to VSS
+in place of the reference diode, the mirror gates go to VDD and the bias lines
+go to VSS, so the host's reference may stay on. A pfet clamp ties each TIA
+input to VDD, so RF and RD have VDD at both ends and light on the photodiodes
+circulates through each photodiode and its clamp. The comparator's clock is
+gated, so its latch rests in reset while CLK runs on for the logic. OUTP and
+OUTN both go high, and CMP holds its last value.
+
+The logic samples PD through two flops. It holds CODE through power-down and
+ignores a CAL_EN edge while PD is high. PD rising during a search ends the
+search with CAL_DONE low and the code as it stands, so the host can tell that
+the code is not valid. A CAL_DONE that was high before PD rose stays high.
+
+When PD falls, the clamps stay shut until the TIA's bias diode takes more than
+half of its mirror's current, and the blocks then settle as after power-up.
+CAL_EN must rise, and data be trusted, no earlier than 1 us after PD falls.
+
+{{power_down}}
+
+## 7 Results
+
+### 7.1 Receiver
 
 {{netlists}}
 
@@ -85,33 +110,37 @@ each corner, the worst value, where signoff found it, and signoff's status.
 
 {{results}}
 
-### 6.2 Drawn core
+### 7.2 Drawn blocks
 
-{{core_intro}}
+Each drawn block has a sign-off run of its own, in which that block alone is
+extracted, with its locked row.
 
-{{core}}
+{{blocks}}
 
-## 7 Plots
+## 8 Plots
 
 {{plots}}
 
-## 8 Supply current
+## 9 Supply current
 
 {{supply}}
 
-## 9 Model and logic
+## 10 Model and logic
 
 The Verilog-A model, model/cielinkrx.va, has the ports of the macro and can
 stand in for it in any bench. Each half of the TIA is a transconductor, an
 input node and a drain node with their capacitance and conductance, RF, and the
 pair's gate-drain capacitance bridging RF. The DAC is a current split set by
-CODE, with the input offset. The limiter is two tanh stages, each with its
+CODE, with the input offset. PD scales every current to zero and ties the
+inputs to VDD, with the clamp and switch resistances taken from the
+schematic's device sizes rather than fitted. The limiter is two tanh stages, each with its
 gain, limit and pole, and the comparator is a continuous tanh that the logic
 samples at its clock edge. White noise sources stand for RF, the pair, the
 loads and the DAC. The model bench fits every parameter at the corner that
-signoff sets, from block runs of the extracted core with the bias block, the
-limiter and the comparator as its neighbours, and of the limiter with the bias
-block and the comparator, and never from the closed-loop bandwidth. It
+signoff sets, from block runs of the core with the bias block, the limiter and
+the comparator as its neighbours, and of the limiter with the bias block and
+the comparator, every block extracted, and never from the closed-loop
+bandwidth. It
 then compares the model's bandwidth with that of the whole receiver on
 transistors, in a run of its own. `make model` prints the parameters at one
 corner.
