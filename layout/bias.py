@@ -3,7 +3,6 @@
 # Reference mirror tree with power-down and clamp release
 # ----------------------------------------------------------------------
 
-import argparse
 import math
 import sys
 
@@ -460,16 +459,5 @@ def draw():
     return cell
 
 
-def main():
-    parser = argparse.ArgumentParser(description="draw the bias block")
-    parser.add_argument("--out", default="build/gds/bias.gds")
-    args = parser.parse_args()
-    cell = draw()
-    kit.write(cell, args.out)
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"{args.out}: {cell.name}, {x1 - x0:.2f} um x {y1 - y0:.2f} um")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(kit.draw_command(draw, "draw the bias block", "build/gds/bias.gds"))

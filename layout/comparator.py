@@ -3,7 +3,6 @@
 # Preamp, StrongARM latch and SR latch of the comparator
 # ----------------------------------------------------------------------
 
-import argparse
 import math
 import sys
 
@@ -207,10 +206,6 @@ class Placed:
                       key=lambda b: b[0])
 
 
-def size_name(prefix, *values):
-    return "_".join([prefix] + [f"{value:g}".replace(".", "p") for value in values])
-
-
 def draw():
     sizes = kit.sizes()
     cell = gdstk.Cell(CELL)
@@ -224,56 +219,56 @@ def draw():
 
     unit_width = sizes["comparator_unit_width"] / 2
     unit_length = sizes["comparator_unit_length"]
-    unit = device("nfet_01v8", size_name("mirror", unit_width, unit_length),
+    unit = device("nfet_01v8", kit.size_name("mirror", unit_width, unit_length),
                   w=unit_width, l=unit_length, nf=2, topc=1, botc=0, viagate=0)
 
     finger_width = sizes["comparator_pair_width"] / 2
     pair_length = sizes["comparator_pair_length"]
-    pair = device("nfet_01v8_lvt", size_name("pair", finger_width, pair_length),
+    pair = device("nfet_01v8_lvt", kit.size_name("pair", finger_width, pair_length),
                   w=finger_width, l=pair_length, nf=2, topc=1, botc=0)
-    pair_dummy = device("nfet_01v8_lvt", size_name("pair_dummy", finger_width, pair_length),
+    pair_dummy = device("nfet_01v8_lvt", kit.size_name("pair_dummy", finger_width, pair_length),
                         w=finger_width, l=pair_length, nf=1, topc=1, botc=0)
-    load = device("res_high_po_0p69", size_name("load", 0.69, sizes["comparator_load_length"]),
+    load = device("res_high_po_0p69", kit.size_name("load", 0.69, sizes["comparator_load_length"]),
                   l=sizes["comparator_load_length"])
 
     latch_length = sizes["comparator_latch_length"]
-    latch_tail = device("nfet_01v8", size_name("latch_tail", sizes["comparator_latch_tail_width"] / 2,
+    latch_tail = device("nfet_01v8", kit.size_name("latch_tail", sizes["comparator_latch_tail_width"] / 2,
                                                latch_length),
                         w=sizes["comparator_latch_tail_width"] / 2, l=latch_length, nf=2,
                         topc=1, botc=0, viagate=0)
-    latch_input = device("nfet_01v8", size_name("latch_input",
+    latch_input = device("nfet_01v8", kit.size_name("latch_input",
                                                 sizes["comparator_latch_input_width"] / 2,
                                                 latch_length),
                          w=sizes["comparator_latch_input_width"] / 2, l=latch_length, nf=2,
                          topc=1, botc=0, viagate=0)
-    cross_n = device("nfet_01v8", size_name("cross_n", sizes["comparator_latch_nmos_width"],
+    cross_n = device("nfet_01v8", kit.size_name("cross_n", sizes["comparator_latch_nmos_width"],
                                             latch_length),
                      w=sizes["comparator_latch_nmos_width"], l=latch_length, nf=1,
                      topc=1, botc=0, viagate=0)
-    cross_p = device("pfet_01v8", size_name("cross_p", sizes["comparator_latch_pmos_width"],
+    cross_p = device("pfet_01v8", kit.size_name("cross_p", sizes["comparator_latch_pmos_width"],
                                             latch_length),
                      w=sizes["comparator_latch_pmos_width"], l=latch_length, nf=1,
                      topc=1, botc=0, viagate=0)
-    reset = device("pfet_01v8", size_name("reset", sizes["comparator_reset_width"], latch_length),
+    reset = device("pfet_01v8", kit.size_name("reset", sizes["comparator_reset_width"], latch_length),
                    w=sizes["comparator_reset_width"], l=latch_length, nf=1,
                    topc=1, botc=0, viagate=0)
 
     logic_length = sizes["comparator_logic_length"]
-    logic_n = device("nfet_01v8", size_name("logic_n", sizes["comparator_logic_nmos_width"],
+    logic_n = device("nfet_01v8", kit.size_name("logic_n", sizes["comparator_logic_nmos_width"],
                                             logic_length),
                      w=sizes["comparator_logic_nmos_width"], l=logic_length, nf=1,
                      topc=1, botc=0, viagate=0)
-    logic_p = device("pfet_01v8", size_name("logic_p", sizes["comparator_logic_pmos_width"],
+    logic_p = device("pfet_01v8", kit.size_name("logic_p", sizes["comparator_logic_pmos_width"],
                                             logic_length),
                      w=sizes["comparator_logic_pmos_width"], l=logic_length, nf=1,
                      topc=1, botc=0, viagate=0)
     # Each clock gate device is drawn as two halves, one either side of
     # the centre line.
-    clock_n = device("nfet_01v8", size_name("clock_n", sizes["comparator_clock_nmos_width"] / 2,
+    clock_n = device("nfet_01v8", kit.size_name("clock_n", sizes["comparator_clock_nmos_width"] / 2,
                                             logic_length),
                      w=sizes["comparator_clock_nmos_width"] / 2, l=logic_length, nf=1,
                      topc=1, botc=0, viagate=0)
-    clock_p = device("pfet_01v8", size_name("clock_p", sizes["comparator_clock_pmos_width"] / 2,
+    clock_p = device("pfet_01v8", kit.size_name("clock_p", sizes["comparator_clock_pmos_width"] / 2,
                                             logic_length),
                      w=sizes["comparator_clock_pmos_width"] / 2, l=logic_length, nf=1,
                      topc=1, botc=0, viagate=0)
@@ -755,25 +750,9 @@ def draw():
     # Origin at the lower left
     # ------------------------------------------------------------------
 
-    for polygon in cell.polygons:
-        polygon.translate(HALF_WIDTH, 0)
-    for reference in cell.references:
-        reference.origin = (kit.snap(reference.origin[0] + HALF_WIDTH), reference.origin[1])
-    for label in cell.labels:
-        label.origin = (kit.snap(label.origin[0] + HALF_WIDTH), label.origin[1])
+    kit.shift(cell, HALF_WIDTH)
     return cell
 
 
-def main():
-    parser = argparse.ArgumentParser(description="draw the comparator")
-    parser.add_argument("--out", default="build/gds/comparator.gds")
-    args = parser.parse_args()
-    cell = draw()
-    kit.write(cell, args.out)
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"{args.out}: {cell.name}, {x1 - x0:.2f} um x {y1 - y0:.2f} um")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(kit.draw_command(draw, "draw the comparator", "build/gds/comparator.gds"))

@@ -3,7 +3,6 @@
 # Drawn core: TIA over the offset DAC
 # ----------------------------------------------------------------------
 
-import argparse
 import sys
 
 import gdstk
@@ -244,16 +243,5 @@ def draw():
     return cell
 
 
-def main():
-    parser = argparse.ArgumentParser(description="draw the core")
-    parser.add_argument("--out", default="build/gds/core.gds")
-    args = parser.parse_args()
-    cell = draw()
-    kit.write(cell, args.out)
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"{args.out}: {cell.name}, {x1 - x0:.2f} um x {y1 - y0:.2f} um")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(kit.draw_command(draw, "draw the core", "build/gds/core.gds"))

@@ -3,6 +3,7 @@
 # SKY130 layers, kit devices and contact stacks
 # ----------------------------------------------------------------------
 
+import argparse
 import os
 import re
 import shutil
@@ -220,6 +221,63 @@ def shapes_of(child, layer):
 
 
 # ----------------------------------------------------------------------
+# Shared drawing steps
+# ----------------------------------------------------------------------
+
+IMPLANT = 0.125                  # implant past a tap
+LICON   = (0.17, 0.17, 0.12)     # licon size, spacing and end enclosure
+
+
+def size_name(prefix, *values):
+    """One cell name a size, so that two sizes never share a cached device."""
+    return "_".join([prefix] + [f"{value:g}".replace(".", "p") for value in values])
+
+
+def extent(child, layer):
+    boxes = shapes_of(child, layer)
+    return (min(b[0][0] for b in boxes), min(b[0][1] for b in boxes),
+            max(b[1][0] for b in boxes), max(b[1][1] for b in boxes))
+
+
+def stripes(child, layer, top):
+    """x centres and half width of the source and drain stripes."""
+    boxes = [b for b in shapes_of(child, layer) if b[1][1] <= top + 0.03]
+    centres = sorted((b[0][0] + b[1][0]) / 2 for b in boxes)
+    return centres, (boxes[0][1][0] - boxes[0][0][0]) / 2
+
+
+def tap(cell, x0, y0, x1, y1):
+    """P tap strip under li and met1, its licons along its length."""
+    size, space, end = LICON
+    rect(cell, "tap", x0, y0, x1, y1)
+    rect(cell, "psdm", x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
+    rect(cell, "li", x0, y0, x1, y1)
+    rect(cell, "met1", x0, y0, x1, y1)
+    along = x1 - x0 > y1 - y0
+    length = (x1 - x0) if along else (y1 - y0)
+    count = int((length - 2 * end + space) // (size + space))
+    first = (length - count * size - (count - 1) * space) / 2
+    for i in range(count):
+        if along:
+            start, middle = snap(x0 + first + i * (size + space)), snap((y0 + y1) / 2)
+            rect(cell, "licon", start, middle - size / 2, start + size, middle + size / 2)
+        else:
+            start, middle = snap(y0 + first + i * (size + space)), snap((x0 + x1) / 2)
+            rect(cell, "licon", middle - size / 2, start, middle + size / 2, start + size)
+    cuts(cell, "mcon", x0, y0, x1, y1)
+
+
+def shift(cell, dx):
+    """Moves a cell drawn about its centre line to the right by dx."""
+    for polygon in cell.polygons:
+        polygon.translate(dx, 0)
+    for reference in cell.references:
+        reference.origin = (snap(reference.origin[0] + dx), reference.origin[1])
+    for label in cell.labels:
+        label.origin = (snap(label.origin[0] + dx), label.origin[1])
+
+
+# ----------------------------------------------------------------------
 # Output
 # ----------------------------------------------------------------------
 
@@ -241,3 +299,15 @@ def write_block(cell, pins):
     for net, shapes in pins.items():
         for layer, box in shapes:
             print(f"  {net:13s} {layer} " + " ".join(f"{value:8.3f}" for value in box))
+
+
+def draw_command(draw, description, out):
+    """Command line of a block script: draw the cell and write its GDS."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--out", default=out)
+    args = parser.parse_args()
+    cell = draw()
+    write(cell, args.out)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"{args.out}: {cell.name}, {x1 - x0:.2f} um x {y1 - y0:.2f} um")
+    return 0

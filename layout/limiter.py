@@ -3,7 +3,6 @@
 # Two-stage limiting amplifier with its tail mirror
 # ----------------------------------------------------------------------
 
-import argparse
 import sys
 
 import gdstk
@@ -22,7 +21,6 @@ WIRE          = 0.3
 STITCH        = 0.01
 OVERLAP       = 0.1
 IMPLANT       = 0.125
-LICON         = (0.17, 0.17, 0.12)
 RESISTOR_MARK = (86, 20)
 VIA_HALF      = 0.16
 CONTACT_HALF  = 0.145
@@ -68,24 +66,6 @@ VDD_X         = (5.0, 6.0)
 STRAP_SPACE   = 0.5     # VDD strap of the first stage to the second VSS strap
 
 
-def size_name(prefix, *values):
-    """One cell name a size, so that two sizes never share a cached device."""
-    return "_".join([prefix] + [f"{value:g}".replace(".", "p") for value in values])
-
-
-def extent(child, layer):
-    boxes = kit.shapes_of(child, layer)
-    return (min(b[0][0] for b in boxes), min(b[0][1] for b in boxes),
-            max(b[1][0] for b in boxes), max(b[1][1] for b in boxes))
-
-
-def stripes(child, layer, top):
-    """x centres and half width of the source and drain stripes."""
-    boxes = [b for b in kit.shapes_of(child, layer) if b[1][1] <= top + 0.03]
-    centres = sorted((b[0][0] + b[1][0]) / 2 for b in boxes)
-    return centres, (boxes[0][1][0] - boxes[0][0][0]) / 2
-
-
 def pads(child, top):
     return [b for b in kit.shapes_of(child, "li") if b[0][1] > top]
 
@@ -114,31 +94,10 @@ def name(cell, net, layer, x, y):
     cell.add(gdstk.Label(net, (kit.snap(x), kit.snap(y)), layer=number, texttype=text))
 
 
-def tap(cell, x0, y0, x1, y1):
-    """P tap strip under li and met1."""
-    size, space, end = LICON
-    kit.rect(cell, "tap", x0, y0, x1, y1)
-    kit.rect(cell, "psdm", x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
-    kit.rect(cell, "li", x0, y0, x1, y1)
-    kit.rect(cell, "met1", x0, y0, x1, y1)
-    along = x1 - x0 > y1 - y0
-    length = (x1 - x0) if along else (y1 - y0)
-    count = int((length - 2 * end + space) // (size + space))
-    first = (length - count * size - (count - 1) * space) / 2
-    for i in range(count):
-        if along:
-            start, middle = kit.snap(x0 + first + i * (size + space)), kit.snap((y0 + y1) / 2)
-            kit.rect(cell, "licon", start, middle - size / 2, start + size, middle + size / 2)
-        else:
-            start, middle = kit.snap(y0 + first + i * (size + space)), kit.snap((x0 + x1) / 2)
-            kit.rect(cell, "licon", middle - size / 2, start, middle + size / 2, start + size)
-    kit.cuts(cell, "mcon", x0, y0, x1, y1)
-
-
 def strap(cell, y):
     """VSS strap across the cell, with a tap strip under it."""
     kit.rect(cell, "met1", -HALF_WIDTH, y, HALF_WIDTH, y + RAIL)
-    tap(cell, -HALF_WIDTH + TAP_MARGIN, y + RAIL_TAP[0], HALF_WIDTH - TAP_MARGIN, y + RAIL_TAP[1])
+    kit.tap(cell, -HALF_WIDTH + TAP_MARGIN, y + RAIL_TAP[0], HALF_WIDTH - TAP_MARGIN, y + RAIL_TAP[1])
 
 
 # ----------------------------------------------------------------------
@@ -164,9 +123,9 @@ def draw_mirror(cell, unit, rows):
     """Three rows of units over VSS straps, each with its IBIAS gate bar
     and its two tail buses. Returns the top of the last row, the y of
     each row's buses and of the last gate bar, and the unit pitch."""
-    box = extent(unit, "diff")
-    (left, middle, right), stripe_half = stripes(unit, "met1", box[3])
-    _, li_half = stripes(unit, "li", box[3])
+    box = kit.extent(unit, "diff")
+    (left, middle, right), stripe_half = kit.stripes(unit, "met1", box[3])
+    _, li_half = kit.stripes(unit, "li", box[3])
     li_top = max(b[1][1] for b in kit.shapes_of(unit, "li") if b[1][1] <= box[3] + 0.03)
     gate_pads = pads(unit, box[3])
     pad_bottom = min(b[0][1] for b in gate_pads)
@@ -236,15 +195,15 @@ def draw_pair(cell, finger, strap_top):
     riser, drain on the left trunk). Returns the y of the tail via, the
     channel and the top of the upper gate via stacks.
     """
-    box = extent(finger, "diff")
+    box = kit.extent(finger, "diff")
     height = box[3] - box[1]
-    (near, far), stripe_half = stripes(finger, "met1", box[3])
-    _, li_half = stripes(finger, "li", box[3])
+    (near, far), stripe_half = kit.stripes(finger, "met1", box[3])
+    _, li_half = kit.stripes(finger, "li", box[3])
     pitch = far - near
     gate = pads(finger, box[3])[0]
     pad_low, pad_high = gate[0][1] - box[3], gate[1][1] - box[3]
     li_rise = max(b[1][1] for b in kit.shapes_of(finger, "li") if b[1][1] <= box[3] + 0.03) - box[3]
-    implant = extent(finger, "nsdm")
+    implant = kit.extent(finger, "nsdm")
 
     tail_y = strap_top + STRAP_GAP
     low_cross = tail_y + TAIL_DROP
@@ -305,7 +264,7 @@ def draw_pair(cell, finger, strap_top):
             kit.rect(cell, "met1", x + sign * (pitch / 2 - stripe_half), y - WIRE / 2,
                      sign * (TAP_X[0] + OVERLAP), y + WIRE / 2)
         x0, x1 = sorted((sign * TAP_X[0], sign * TAP_X[1]))
-        tap(cell, x0, bottom, x1, top)
+        kit.tap(cell, x0, bottom, x1, top)
         kit.rect(cell, "met1", x0, strap_top - OVERLAP, x1, bottom)
     return tail_y, channel, stack_y
 
@@ -314,7 +273,7 @@ def draw_loads(cell, strip, bottom):
     """Strips D A B D with A on the left. The heads' bottom ends go to the
     drain trunks, the top ends to the VDD strap drawn over them, and the
     dummies have both ends on VDD. Returns the top of the heads."""
-    poly = extent(strip, "poly")
+    poly = kit.extent(strip, "poly")
     heads = sorted(kit.shapes_of(strip, "met1"), key=lambda b: b[0][1])
     low_head, high_head = heads[0], heads[-1]
     head_half = low_head[1][0]
@@ -323,7 +282,7 @@ def draw_loads(cell, strip, bottom):
     xs = [-1.5 * pitch, -0.5 * pitch, 0.5 * pitch, 1.5 * pitch]
     for x in xs:
         kit.place(cell, strip, x, y)
-    implant = extent(strip, "psdm")
+    implant = kit.extent(strip, "psdm")
     kit.rect(cell, "psdm", xs[0] + implant[0], y + implant[1], xs[-1] + implant[2], y + implant[3])
     mark = max(p.bounding_box()[1] for p in strip.polygons
                if (p.layer, p.datatype) == RESISTOR_MARK)
@@ -356,20 +315,20 @@ def draw():
     fingers = 2
     unit_width = sizes["limiter_unit_width"] / fingers
     unit_length = sizes["limiter_unit_length"]
-    unit = kit.device("nfet_01v8", size_name("limiter_mirror", unit_width, unit_length),
+    unit = kit.device("nfet_01v8", kit.size_name("limiter_mirror", unit_width, unit_length),
                       w=unit_width, l=unit_length, nf=fingers, guard=0,
                       topc=1, botc=0, viagate=0)
 
     def finger(stage):
         width = sizes[f"limiter_{stage}_pair_width"] / fingers
         length = sizes[f"limiter_{stage}_pair_length"]
-        return kit.device("nfet_01v8_lvt", size_name(f"limiter_{stage}_pair", width, length),
+        return kit.device("nfet_01v8_lvt", kit.size_name(f"limiter_{stage}_pair", width, length),
                           w=width, l=length, nf=1, guard=0, topc=1, botc=0, viagate=0)
 
     def strip(stage):
         length = sizes[f"limiter_{stage}_load_length"]
         return kit.device("res_high_po_1p41",
-                          size_name(f"limiter_{stage}_load", STRIP_WIDTH, length),
+                          kit.size_name(f"limiter_{stage}_load", STRIP_WIDTH, length),
                           w=STRIP_WIDTH, l=length, guard=0)
 
     # ------------------------------------------------------------------
@@ -377,7 +336,7 @@ def draw():
     # ------------------------------------------------------------------
 
     kit.pin(cell, "VSS", "met1", -HALF_WIDTH, 0, HALF_WIDTH, RAIL)
-    tap(cell, -HALF_WIDTH + TAP_MARGIN, RAIL_TAP[0], HALF_WIDTH - TAP_MARGIN, RAIL_TAP[1])
+    kit.tap(cell, -HALF_WIDTH + TAP_MARGIN, RAIL_TAP[0], HALF_WIDTH - TAP_MARGIN, RAIL_TAP[1])
     first_strap, buses, bar, pitch = draw_mirror(cell, unit, rows)
 
     strap(cell, first_strap)
@@ -453,25 +412,9 @@ def draw():
     # Origin at the lower left
     # ------------------------------------------------------------------
 
-    for polygon in cell.polygons:
-        polygon.translate(HALF_WIDTH, 0)
-    for reference in cell.references:
-        reference.origin = (kit.snap(reference.origin[0] + HALF_WIDTH), reference.origin[1])
-    for label in cell.labels:
-        label.origin = (kit.snap(label.origin[0] + HALF_WIDTH), label.origin[1])
+    kit.shift(cell, HALF_WIDTH)
     return cell
 
 
-def main():
-    parser = argparse.ArgumentParser(description="draw the limiter")
-    parser.add_argument("--out", default="build/gds/limiter.gds")
-    args = parser.parse_args()
-    cell = draw()
-    kit.write(cell, args.out)
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"{args.out}: {cell.name}, {x1 - x0:.2f} um x {y1 - y0:.2f} um")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(kit.draw_command(draw, "draw the limiter", "build/gds/limiter.gds"))

@@ -25,7 +25,6 @@ RAIL_TAP      = (0.35, 0.85)
 TAP_MARGIN    = 0.5
 TAP_WIDTH     = 0.5
 IMPLANT       = 0.125
-LICON         = (0.17, 0.17, 0.12)
 RESISTOR_MARK = (86, 20)
 
 # tail mirror row
@@ -69,24 +68,6 @@ CLAMP_SUPPLY  = 1.25    # VDD riser outside the clamp's diffusion
 WIRE          = 0.3
 
 
-def size_name(prefix, *values):
-    """One cell name a size, so that two sizes never share a cached device."""
-    return "_".join([prefix] + [f"{value:g}".replace(".", "p") for value in values])
-
-
-def extent(child, layer):
-    boxes = kit.shapes_of(child, layer)
-    return (min(b[0][0] for b in boxes), min(b[0][1] for b in boxes),
-            max(b[1][0] for b in boxes), max(b[1][1] for b in boxes))
-
-
-def stripes(child, layer, top):
-    """x centres and half width of the source and drain stripes."""
-    boxes = [b for b in kit.shapes_of(child, layer) if b[1][1] <= top + 0.03]
-    centres = sorted((b[0][0] + b[1][0]) / 2 for b in boxes)
-    return centres, (boxes[0][1][0] - boxes[0][0][0]) / 2
-
-
 def marker(strip):
     """Half width and half length of a strip's resistor implant, a layer
     that the kit table lacks."""
@@ -102,27 +83,6 @@ def mirrored(cell, layer, x0, y0, x1, y1):
 
 def via(cell, x, y, lower="met1", upper="met2"):
     kit.via_stack(cell, x, y, lower, upper)
-
-
-def tap(cell, x0, y0, x1, y1):
-    """P tap strip under li and met1."""
-    size, space, end = LICON
-    kit.rect(cell, "tap", x0, y0, x1, y1)
-    kit.rect(cell, "psdm", x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
-    kit.rect(cell, "li", x0, y0, x1, y1)
-    kit.rect(cell, "met1", x0, y0, x1, y1)
-    along = x1 - x0 > y1 - y0
-    length = (x1 - x0) if along else (y1 - y0)
-    count = int((length - 2 * end + space) // (size + space))
-    first = (length - count * size - (count - 1) * space) / 2
-    for i in range(count):
-        if along:
-            start, middle = kit.snap(x0 + first + i * (size + space)), kit.snap((y0 + y1) / 2)
-            kit.rect(cell, "licon", start, middle - size / 2, start + size, middle + size / 2)
-        else:
-            start, middle = kit.snap(y0 + first + i * (size + space)), kit.snap((x0 + x1) / 2)
-            kit.rect(cell, "licon", middle - size / 2, start, middle + size / 2, start + size)
-    kit.cuts(cell, "mcon", x0, y0, x1, y1)
 
 
 def draw():
@@ -148,19 +108,19 @@ def draw():
     # shared drain with both gates contacted on one side.
     finger_width = sizes["tia_pair_width"] / sizes["tia_pair_fingers"]
     pair_length = sizes["tia_pair_length"]
-    finger = kit.device("nfet_01v8_lvt", size_name("tia_pair", finger_width, pair_length),
+    finger = kit.device("nfet_01v8_lvt", kit.size_name("tia_pair", finger_width, pair_length),
                         w=finger_width, l=pair_length, nf=1, guard=0,
                         topc=1, botc=0, viagate=0)
 
     unit_width = sizes["tia_tail_width"] / sizes["tia_tail_fingers"]
     tail_length = sizes["tia_tail_length"]
-    unit = kit.device("nfet_01v8", size_name("tia_tail", unit_width, tail_length),
+    unit = kit.device("nfet_01v8", kit.size_name("tia_tail", unit_width, tail_length),
                       w=unit_width, l=tail_length, nf=int(sizes["tia_tail_fingers"]),
                       guard=0, topc=1, botc=0, viagate=0)
 
     def strip(prefix, width, length):
         kind = f"res_high_po_{width:.2f}".replace(".", "p")
-        return kit.device(kind, size_name(prefix, width, length), w=width, l=length, guard=0)
+        return kit.device(kind, kit.size_name(prefix, width, length), w=width, l=length, guard=0)
 
     load = strip("tia_load", sizes["tia_load_width"], sizes["tia_load_strip_length"])
     feedback = strip("tia_feedback", sizes["tia_feedback_width"],
@@ -171,11 +131,11 @@ def draw():
     # ------------------------------------------------------------------
 
     pin("VSS", "met1", -HALF_WIDTH, 0, HALF_WIDTH, RAIL)
-    tap(cell, -HALF_WIDTH + TAP_MARGIN, RAIL_TAP[0], HALF_WIDTH - TAP_MARGIN, RAIL_TAP[1])
+    kit.tap(cell, -HALF_WIDTH + TAP_MARGIN, RAIL_TAP[0], HALF_WIDTH - TAP_MARGIN, RAIL_TAP[1])
 
-    unit_box = extent(unit, "diff")
-    unit_stripes, unit_half = stripes(unit, "met1", unit_box[3])
-    _, unit_li_half = stripes(unit, "li", unit_box[3])
+    unit_box = kit.extent(unit, "diff")
+    unit_stripes, unit_half = kit.stripes(unit, "met1", unit_box[3])
+    _, unit_li_half = kit.stripes(unit, "li", unit_box[3])
     unit_li_top = max(b[1][1] for b in kit.shapes_of(unit, "li") if b[1][1] <= unit_box[3] + 0.03)
     unit_pads = [b for b in kit.shapes_of(unit, "li") if b[0][1] > unit_box[3]]
     pad_bottom = min(b[0][1] for b in unit_pads)
@@ -223,16 +183,16 @@ def draw():
     # Input pair, a cross-quad of two-finger halves
     # ------------------------------------------------------------------
 
-    finger_box = extent(finger, "diff")
+    finger_box = kit.extent(finger, "diff")
     finger_length = finger_box[3] - finger_box[1]
     finger_middle = (finger_box[1] + finger_box[3]) / 2
     edge = finger_box[3]
-    (left, right), finger_half = stripes(finger, "met1", edge)
-    _, li_half = stripes(finger, "li", edge)
+    (left, right), finger_half = kit.stripes(finger, "met1", edge)
+    _, li_half = kit.stripes(finger, "li", edge)
     pitch = right - left
     gate_li = [b for b in kit.shapes_of(finger, "li") if b[0][1] > edge][0]
     gate_poly = [b for b in kit.shapes_of(finger, "poly") if b[0][1] >= edge][0]
-    gate_npc = extent(finger, "npc")
+    gate_npc = kit.extent(finger, "npc")
     pad_gap = gate_li[0][1] - edge
     gate_reach = gate_li[1][0] + pitch / 2
     poly_gap = (gate_poly[0][1] - edge, gate_poly[1][1] - edge)
@@ -325,7 +285,7 @@ def draw():
     # P taps beside the pair
     for sign in (-1, 1):
         x0, x1 = sorted((sign * TAP_X, sign * (TAP_X + TAP_WIDTH)))
-        tap(cell, x0, bottom, x1, top)
+        kit.tap(cell, x0, bottom, x1, top)
         kit.rect(cell, "met1", sign * GROUND_X, channel - TAP_WIDTH / 2,
                  sign * TAP_X, channel + TAP_WIDTH / 2)
         via(cell, sign * GROUND_X, channel)
@@ -334,13 +294,13 @@ def draw():
     # Input clamps, mirrored about the middle line
     # ------------------------------------------------------------------
 
-    clamp = kit.device("pfet_01v8", size_name("tia_clamp", sizes["tia_clamp_width"],
+    clamp = kit.device("pfet_01v8", kit.size_name("tia_clamp", sizes["tia_clamp_width"],
                                               sizes["tia_clamp_length"]),
                        w=sizes["tia_clamp_width"], l=sizes["tia_clamp_length"], nf=1,
                        guard=1, topc=1, botc=0, glc=1, grc=1, gtc=0, gbc=0)
-    (source_x, drain_x), clamp_half = stripes(clamp, "met1", extent(clamp, "diff")[3])
+    (source_x, drain_x), clamp_half = kit.stripes(clamp, "met1", kit.extent(clamp, "diff")[3])
     ring_x = min(b[0][0] for b in kit.shapes_of(clamp, "li"))
-    gate_pad = [b for b in kit.shapes_of(clamp, "met1") if b[0][1] > extent(clamp, "diff")[3]][0]
+    gate_pad = [b for b in kit.shapes_of(clamp, "met1") if b[0][1] > kit.extent(clamp, "diff")[3]][0]
     clamp_y = channel - CLAMP_DROP
     gate_y = clamp_y + (gate_pad[0][1] + gate_pad[1][1]) / 2
     drain_y = clamp_y
@@ -393,14 +353,14 @@ def draw():
                 max(b[1][0] for b in boxes))
 
     def group(column, first):
-        row_pitch = 2 * max(extent(s, "poly")[2] for s in column) + STRIP_SPACE
+        row_pitch = 2 * max(kit.extent(s, "poly")[2] for s in column) + STRIP_SPACE
         ys = [first + i * row_pitch for i in range(len(column))]
         for strip, y in zip(column, ys):
             kit.place(cell, strip, 0, y, rotation=math.pi / 2)
         # one implant and one marker over the group, as the generator
         # draws them for strips side by side
-        implant_width = max(extent(s, "psdm")[2] for s in column)
-        implant_length = max(extent(s, "psdm")[3] for s in column)
+        implant_width = max(kit.extent(s, "psdm")[2] for s in column)
+        implant_length = max(kit.extent(s, "psdm")[3] for s in column)
         kit.rect(cell, "psdm", -implant_length, ys[0] - implant_width,
                  implant_length, ys[-1] + implant_width)
         mark_width, mark_length = max(marker(s) for s in column)
@@ -479,12 +439,7 @@ def draw():
     # Origin at the lower left
     # ------------------------------------------------------------------
 
-    for polygon in cell.polygons:
-        polygon.translate(HALF_WIDTH, 0)
-    for reference in cell.references:
-        reference.origin = (kit.snap(reference.origin[0] + HALF_WIDTH), reference.origin[1])
-    for label in cell.labels:
-        label.origin = (kit.snap(label.origin[0] + HALF_WIDTH), label.origin[1])
+    kit.shift(cell, HALF_WIDTH)
     pins = {net: [(layer, (kit.snap(x0 + HALF_WIDTH), y0, kit.snap(x1 + HALF_WIDTH), y1))
                   for layer, (x0, y0, x1, y1) in shapes]
             for net, shapes in pins.items()}
