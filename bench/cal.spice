@@ -7,7 +7,7 @@
 .include ../spice/cielinkrx.spice
 
 .param begin      = 0
-.param ramp_start = 720n
+.param ramp_start = 620n
 .include calibration.spice
 
 vdd      VDD  0 {vdd}
@@ -17,7 +17,7 @@ vpowerdown POWERDOWN 0 0
 set num_threads=1
 set filetype=binary
 save OUTP OUTN CLK xdut.xcomparator.prep xdut.xcomparator.pren CAL_EN CAL_DONE CAL_RANGE CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 vaddp#branch vaddn#branch
-tran 0.1n 1.23u 0 0.5n
+tran 0.1n 0.88u 0 2n
 write cal.raw OUTP OUTN CLK xdut.xcomparator.prep xdut.xcomparator.pren CAL_EN CAL_DONE CAL_RANGE CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 vaddp#branch vaddn#branch
 .endc
 .end

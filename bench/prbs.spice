@@ -10,8 +10,8 @@
 .include fixture.spice
 .include clock.spice
 
-.param reset_release = 100n
-.param enable_rise   = 200n
+.param reset_release = 20n
+.param enable_rise   = 100n
 .include logic.spice
 .include prbs7.spice
 
@@ -25,7 +25,7 @@ xdut VDD 0 INP INN IREF CLK PD CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CMP OUT
 set num_threads=1
 set filetype=binary
 save OUTP OUTN CAL_DONE vdd#branch
-tran 0.1n 1.84u 0 0.2n
+tran 0.1n 1.68u 0 0.4n
 write prbs.raw OUTP OUTN CAL_DONE vdd#branch
 .endc
 .end

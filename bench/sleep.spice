@@ -31,7 +31,7 @@ set filetype=binary
 save VDD PD INP INN IREF OUTP OUTN xdut.tiap xdut.tian xdut.ibtia xdut.ibdac xdut.iblim xdut.ibcmp xdut.xbias.pgate xdut.release
 op
 write sleep_op.raw INP INN OUTP OUTN xdut.tiap xdut.tian xdut.ibtia xdut.ibdac xdut.iblim xdut.ibcmp
-tran 0.2n 1.6u 0 1n
+tran 0.2n 1.6u 0 2n
 write sleep.raw VDD PD INP INN IREF OUTP OUTN xdut.tiap xdut.tian xdut.ibtia xdut.ibdac xdut.iblim xdut.ibcmp xdut.xbias.pgate xdut.release
 .endc
 .end

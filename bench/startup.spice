@@ -6,10 +6,10 @@
 
 .include ../spice/cielinkrx.spice
 
-* The supply is in range at 1 us, RST_N rises at 1.9 us and CAL_EN at
+* The supply is in range at 1 us, RST_N rises at 1.92 us and CAL_EN at
 * 2.0 us, the earliest that the datasheet allows.
-.param begin      = 1.8u
-.param ramp_start = {begin + 720n}
+.param begin        = 1.9u
+.param ramp_start   = {begin + 620n}
 .param imbalance_ua = 8
 .include calibration.spice
 
@@ -20,7 +20,7 @@ vpowerdown POWERDOWN 0 0
 set num_threads=1
 set filetype=binary
 save OUTP OUTN CLK xdut.xcomparator.prep xdut.xcomparator.pren CAL_EN CAL_DONE CAL_RANGE CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 vaddp#branch vaddn#branch
-tran 0.1n 3.03u 0 0.5n
+tran 0.1n 2.78u 0 2n
 write cal.raw OUTP OUTN CLK xdut.xcomparator.prep xdut.xcomparator.pren CAL_EN CAL_DONE CAL_RANGE CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 vaddp#branch vaddn#branch
 .endc
 .end

@@ -6,10 +6,10 @@
 
 .include ../spice/cielinkrx.spice
 
-* The search ends near 675 ns. PD is high from 720 ns to 870 ns, and the
+* The search ends near 575 ns. PD is high from 620 ns to 770 ns, and the
 * ramp starts 1 us after PD falls.
-.param sleep_begin = 720n
-.param sleep_end   = 870n
+.param sleep_begin = 620n
+.param sleep_end   = 770n
 .param pd_edge     = 200p
 .param begin       = 0
 .param ramp_start  = {sleep_end + 1u}
@@ -23,7 +23,7 @@ vpowerdown POWERDOWN  0 pwl(0 0 {sleep_begin} 0 {sleep_begin + pd_edge} {vdd}
 set num_threads=1
 set filetype=binary
 save OUTP OUTN CLK PD xdut.xcomparator.prep xdut.xcomparator.pren CAL_EN CAL_DONE CAL_RANGE CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 vaddp#branch vaddn#branch
-tran 0.1n 2.38u 0 0.5n
+tran 0.1n 2.03u 0 2n
 write cal.raw OUTP OUTN CLK PD xdut.xcomparator.prep xdut.xcomparator.pren CAL_EN CAL_DONE CAL_RANGE CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 vaddp#branch vaddn#branch
 .endc
 .end

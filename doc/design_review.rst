@@ -277,3 +277,146 @@ whose limit is 10 %. The planted fault drain_wire_load_in_picofarads, a wire
 load on the TIA drains typed as 3 pF instead of 3 fF in the top cell, is not
 seen by the block runs, and model_agreement fails under it at every corner
 (bw_error_pct from 187 to 242 in the fault's runs).
+
+7 Power-down
+============
+
+The power-down mode was reviewed before it was built, from the sizes and the
+measured figures of the receiver, by working each case by hand. The five cases
+below were fixed in the plan, and each names the bench or run that covers it.
+The rows of the power-down benches are the project's own, in
+signoff/cielinkrx.toml, and are not locked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - A clamp from each input to VSS leaves RF and RD in series from VDD to
+       the clamped input, 86 uA a side at tt, against a power-down budget of
+       1 uA.
+     - high
+     - A pfet_01v8 clamp from each input to VDD, on in power-down, so RF and
+       RD have VDD at both ends and light on the photodiodes circulates
+       through the photodiode and its clamp.
+     - sleep_current idd_ua at every corner with CLK running, IREF on and the
+       light off (row powerdown_current at tt); sleep excursion_mv with the
+       light on (row powerdown_rails).
+   * - P2
+     - One CAL_EN for two channels would search a channel that carries data.
+     - high
+     - Belongs to the second channel, which is not built. The single-channel
+       logic already searches only on its own CAL_EN.
+     - None yet. The second channel's logic bench will cover it.
+   * - P3
+     - In power-down the running clock discharges the comparator's latch every
+       cycle, and an IREF left on draws 20 uA through the reference diode and
+       its sink.
+     - medium
+     - CLK is gated by PD inside the comparator (a NOR in place of the clock
+       inverter), and a switch takes IREF to VSS in place of the diode while
+       the mirror gates go to VDD.
+     - sleep_current idd_ua at every corner, with CLK running and IREF on.
+   * - P4
+     - PD rising during a search leaves partly decided bits behind a valid
+       CAL_DONE.
+     - medium
+     - The logic samples PD in two flops, ends a search that PD interrupts
+       with CAL_DONE low, holds the code and ignores CAL_EN while PD is high.
+     - logic bench cases: PD at the start, in the middle and before the last
+       decision of a search, a CAL_EN edge while asleep, CAL_EN rising as PD
+       falls, PD high at reset release, and the code held through
+       power-down; the reset test with PD low and high.
+   * - P5
+     - Clamps that open as PD falls let each input charge through RD and RF
+       towards VDD plus 0.42 V while the bias takes 100 to 150 ns to return.
+     - medium
+     - The bias block raises RELEASE, which opens the clamps, only once the
+       TIA's bias diode takes more than half of its mirror's current (a
+       current comparison against a copy of the mirror), and holds it low
+       through power-down.
+     - sleep excursion_mv at every corner; the planted fault
+       release_taken_from_pd (the release NOR fed by PD on both inputs)
+       reads 420.8 mV at tt against 100 mV (a patched copy, signoff sim of sleep).
+
+The power-down figures of the sign-off run of commit 93e7292 are listed below,
+all with every block extracted.
+
+.. csv-table:: Power-down rows, every block extracted, sign-off run of commit 93e7292
+   :header: "Row", "tt", "ss_hot", "ss_cold", "ff_cold", "Limit"
+   :widths: 30, 12, 12, 12, 12, 12
+
+   "sleep_current idd_ua (uA)", -0.0003, 0.0374, -0.0048, -0.0039, "1 at tt"
+   "sleep excursion_mv (mV)", 39.78, 38.40, 40.57, 41.61, 100
+   "sleep wakeup_ns (ns)", 597.1, 576.9, 627.8, 593.1, 1000
+   "wake_cal residual_ua, worst sign (uA)", 0.0374, 0.0096, 0.4183, 0.0953, 2
+
+The power-down current at tt and at the cold corners is below what the clock's
+charge through the VDD pin leaves in a mean over four clock periods, so it
+prints as a few nanoamperes of either sign. At ss_hot the leakage is 37 nA.
+The largest excursion is on the inputs held by the clamps, with both
+photodiodes lit. The wake-up takes longer than the power-up (335 ns at
+ss_cold) because the bias starts from zero with the mirror gates at VDD,
+rather than following the supply ramp.
+
+8 Review of the drawn core, the model and the logic
+===================================================
+
+The landed receiver with its drawn core, model and logic was read and run in a
+clean clone. The four cases below were found and fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - N5
+     - The pending row signoff_netlist_label called signoff's "on the
+       schematic" label a fault of signoff, but the limiter, comparator and
+       bias were schematics, so the label was right.
+     - low
+     - Every block is drawn and listed with its layout. signoff's labels then
+       changed by themselves, to "configured" in its values file, and the
+       pending row was removed.
+     - signoff sim of tia_ac at tt once every block was drawn, and the
+       sign-off run of commit 93e7292.
+   * - N6
+     - The fault search_keeps_wrong_bit reran eight calibration transients,
+       though the logic bench catches the same slip in under a second, and
+       CI time would grow with the new configurations.
+     - medium
+     - The fault is aimed at logic_bench. The residual ramp reaches 2.5 uA
+       either way, beyond the 2 uA limit, rises in 125 ns and falls back in
+       125 ns, and the mean of the two crossings cancels the delay of the TIA
+       and limiter, which a single slow rise had to make small. The search
+       starts 100 ns earlier, the search benches take steps of up to 2 ns and
+       the PRBS bench 0.4 ns, with the same figures at tt to four digits, and
+       the cal transient is 0.88 us instead of 1.82 us. make signoff prints
+       the one-thread time of every step of every configuration, faults
+       included.
+     - CI_RATIO_TEXT
+   * - N7
+     - measure/ held the model's fit and bench, the imbalance sweep and the
+       flow's report reader beside the bench figures.
+     - low
+     - The model's fit, bench command and imbalance sweep moved to model/,
+       and the flow's report reader to flow/. The tests import them there.
+       The datasheet generator stays in measure/.
+     - The tests of the model and the flow, run from their new places.
+   * - N8
+     - The README's eye plot came from make sim on an older commit than the
+       results beside it.
+     - low
+     - make datasheet writes the README's eye plot and the layout plots of
+       every block from the sign-off run that gives its table, with captions
+       that name that run.
+     - make datasheet on the sign-off run of commit 93e7292.

@@ -10,7 +10,8 @@ cielinkrx design failures
 Each note gives what failed, its cause and the fix. Notes 1 to 5 have figures
 from schematic simulations, and notes 6 to 8 say for each figure whether it
 comes from the schematic or the extracted core. Notes 9 to 11 concern the model
-and logic benches. A figure before a fix in notes 1 to 5 comes from the block
+and logic benches, and notes 12 to 14 the power-down and the drawing of the
+limiter, comparator and bias. A figure before a fix in notes 1 to 5 comes from the block
 test deck that showed the failure during design, which is not kept in the
 project. A figure after a fix names the project bench that gives it.
 
@@ -126,3 +127,50 @@ CODE, CAL_DONE and CAL_RANGE together did not see an X. The logic bench now
 uses the reduction XOR of the outputs, which is unknown for any X or Z bit.
 The reset test catches a reset assignment removed from a copy of the RTL
 (unknown_outputs = 45).
+
+12 Bias lines pulled below VSS at wake-up
+========================================
+
+The first power-down circuit held every bias line at VSS through a switch on
+PD and released all four as PD fell. At wake-up the mirror gate fell from VDD,
+and the channel charge of each 32 um mirror pfet pulled its bias line below
+VSS before any current flowed. IBCMP, with the smallest diode load, reached
+-124 mV at tt, and the sleep bench read excursion_mv = 124.2 against the row's
+100 mV (signoff sim of sleep at tt, extracted core, schematic bias). The
+pull-downs of IBDAC, IBLIM and IBCMP now take WAITING, so they stay on until
+the TIA's diode takes more than half of its mirror's current. IBTIA keeps its
+switch on PD, since WAITING depends on it. The largest excursion is then
+39.8 mV at tt, on the inputs held by the clamps (sleep bench, extracted core
+and bias).
+
+13 PD without timing constraints in the routed logic
+====================================================
+
+The first flow run on the logic with PD stopped with "There is 1
+unconstrained endpoint", which the flow's report reader counts as a failure.
+PD comes from the host's registers like CAL_EN, so it now has the same input
+delays in flow/constraint.sdc. The routed logic then has a setup slack of
+2.077 ns and a hold slack of 0.111 ns with no violation (make flow).
+
+14 Layout rule failures in the first drawings
+=============================================
+
+The first drawings of the limiter, comparator and bias broke the rules below,
+all on the drawn layouts, and each was fixed in its script before the block's
+sign-off run.
+
+- Implants. Each generated device brings its own nsdm, psdm or npc, and two
+  neighbours left 0.07 to 0.29 um between them (nsdm.2, psdm.1, npc.2). One
+  implant shape now covers each matched row.
+- Local interconnect. An li extension past the generator's gate pad came
+  0.01 um too close to the source and drain li (li.3), and a gate contact
+  stack sat too near an outer stripe of the latch input (li.3, met1.2). The
+  extensions start inside the pad, and the stacks moved out.
+- Via landings. A default via2 pad grew to 0.73 um to meet the met3 area rule,
+  and two landings of one net 0.6 um apart left a notch (met2.2, met3.1). The
+  landings are narrower and kept apart, and met2 wires match the pad width.
+- Tap contacts. Contact columns of a tap ran into the rail's own contacts and
+  overlapped them. The columns now end at the rail.
+- Floating dummies. In the bias block the li from a contact stripe missed the
+  generator's shortened gate pad, so two dummy gates floated and LVS counted
+  13 devices against 11. The li now turns along the pad.

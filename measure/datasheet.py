@@ -37,10 +37,10 @@ GDS_FOLDER   = "build/gds"
 
 # drawn blocks, each with its configuration of kind analog
 BLOCKS = {
-    "core":       "Core (TIA and DAC)",
-    "limiter":    "Limiter",
-    "comparator": "Comparator",
-    "bias":       "Bias",
+    "core":       ("Core (TIA and DAC)", "core"),
+    "limiter":    ("Limiter",            "limiter"),
+    "comparator": ("Comparator",         "comparator"),
+    "bias":       ("Bias block",         "bias block"),
 }
 
 README_START = "<!-- results: written by make datasheet -->"
@@ -369,9 +369,9 @@ def netlist_label(bench, totals, extracted):
     if count == 0:
         raise DatasheetError(f"the run has no runs of bench {bench}")
     if done == count:
-        return "extracted layout"
+        return "every block extracted"
     if done == 0:
-        return "schematic in part"
+        return "some blocks as schematics"
     return f"every block extracted in {done} of {count} runs"
 
 
@@ -439,7 +439,7 @@ def block_section(name, block_run, block_config, receiver_report, corners):
     if area is None:
         raise DatasheetError(f"{block_run}/report.json has no {name}.area_um2")
     skipped = report.get("not_run", [])
-    intro = [f"The {name}'s own sign-off run ended {report['verdict']}."]
+    intro = [f"The {BLOCKS[name][1]}'s own sign-off run ended {report['verdict']}."]
     if skipped:
         intro.append(f"It did not run {listing(skipped)}.")
     shared, differ = shared_inputs(report, receiver_report)
@@ -965,8 +965,8 @@ def layout_plots(names, gds_folder, folder, commit):
         png = Path(folder) / f"{name}_layout.png"
         width, height = layout_plot.plot(gds, name, png,
                                          f"{name}, drawn layout, {commit}")
-        lines.append(f"![{name} layout](doc/{png.name})\n\n*{name[0].upper()}"
-                     f"{name[1:]}, {width:.1f} um by {height:.1f} um, drawn "
+        lines.append(f"![{name} layout](doc/{png.name})\n\n*{BLOCKS[name][0]}, "
+                     f"{width:.1f} um by {height:.1f} um, drawn "
                      f"layout, from the GDS of the sign-off run of commit "
                      f"{commit}.*")
     return lines
@@ -1061,7 +1061,7 @@ def blocks_section(args, receiver_report, corners, commit, folder):
             receiver_report, corners)
         rows += block_rows
         figure_line = layouts[index - 1].replace("](doc/", "](")
-        parts.append(f"### 7.2.{index} {BLOCKS[name]}"
+        parts.append(f"#### 7.2.{index} {BLOCKS[name][0]}"
                      f"\n\n{intro}\n\n" + "\n".join(table) + f"\n\n{figure_line}")
     return "\n\n".join(parts), rows, layouts
 
@@ -1073,6 +1073,13 @@ def power_down_section(rows, corners):
     text = ("The power-down rows of the receiver's own configuration are "
             "listed below with their value at each corner. They are the "
             "project's rows, beyond the specification.")
+    current = [value for row in chosen if row.figure == "sleep_current.idd_ua"
+               for values in row.values.values() for value in values]
+    if any(value < 0 for value in current):
+        text += (" The power-down current is the mean current into the VDD "
+                 "pin over four clock periods. Where it is negative, the "
+                 "leakage is smaller than what the clock's charge through the "
+                 "pin leaves in that mean, a few nanoamperes at most.")
     return text + "\n\n" + "\n".join(results_table(chosen, corners))
 
 

@@ -63,7 +63,7 @@ def include_lines(bits, start, period, edge, swing):
 # ----------------------------------------------------------------------
 
 BITS   = 254
-START  = 800e-9
+START  = 640e-9
 PERIOD = 4e-9
 EDGE   = 400e-12
 SWING  = 20e-6

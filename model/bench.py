@@ -511,12 +511,12 @@ SEARCH_NETS = ("OUTP OUTN CLK CAL_EN CAL_DONE CAL_RANGE CODE0 CODE1 CODE2 "
 def search_deck(runner, parameters, imbalance_ua, name, ramp_ua=None):
     """Search deck of the model, with bench/calibration.spice or a wider ramp.
 
-    The calibration bench's ramp reaches 5 uA either way. Given ramp_ua,
+    The calibration bench's ramp reaches 2.5 uA either way. Given ramp_ua,
     the deck builds the same sequence with a ramp of that reach, so that
     residuals beyond the DAC range are measured rather than bounded.
     """
     deck = title(f"model: search at {imbalance_ua:g} uA") + runner.plain() \
-        + wrapper(parameters) + "\n.param begin = 0\n.param ramp_start = 720n\n" \
+        + wrapper(parameters) + "\n.param begin = 0\n.param ramp_start = 620n\n" \
         + f".param imbalance_ua = {imbalance_ua:g}\n"
     runner.bench_files("calibration.spice", "fixture.spice", "clock.spice",
                        "logic.spice")
@@ -525,8 +525,8 @@ def search_deck(runner, parameters, imbalance_ua, name, ramp_ua=None):
     else:
         half = ramp_ua / 2
         deck += f"""
-.param reset_release = {{begin + 100n}}
-.param enable_rise   = {{begin + 200n}}
+.param reset_release = {{begin + 20n}}
+.param enable_rise   = {{begin + 100n}}
 .include fixture.spice
 .include clock.spice
 .include logic.spice
@@ -537,13 +537,13 @@ xdut VDD 0 INP INN IREF CLK PD CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CMP OUT
 * added current ramp to {ramp_ua:g} uA either way and back, half on each side
 vaddp    VDD  ADDP 0
 vaddn    VDD  ADDN 0
-iaddp    ADDP INP  pwl(0 0 {{ramp_start - 10n}} 0 {{ramp_start}} -{half:g}u {{ramp_start + 250n}}  {half:g}u {{ramp_start + 500n}} -{half:g}u)
-iaddn    ADDN INN  pwl(0 0 {{ramp_start - 10n}} 0 {{ramp_start}}  {half:g}u {{ramp_start + 250n}} -{half:g}u {{ramp_start + 500n}}  {half:g}u)
+iaddp    ADDP INP  pwl(0 0 {{ramp_start - 10n}} 0 {{ramp_start}} -{half:g}u {{ramp_start + 125n}}  {half:g}u {{ramp_start + 250n}} -{half:g}u)
+iaddn    ADDN INN  pwl(0 0 {{ramp_start - 10n}} 0 {{ramp_start}}  {half:g}u {{ramp_start + 125n}} -{half:g}u {{ramp_start + 250n}}  {half:g}u)
 """
     deck += "\nvdd      VDD  0 {vdd}\nvpowerdown POWERDOWN 0 0\n"
     steps = [osdi_load(), "set filetype=binary",
              f"save {SEARCH_NETS}",
-             "tran 0.1n 1.23u 0 0.5n",
+             "tran 0.1n 0.88u 0 0.5n",
              f"write {name}.raw {SEARCH_NETS}"]
     return deck + control(*steps)
 

@@ -22,7 +22,7 @@ RECORD = bench.ROOT / "model" / "records" / "imbalance_tt.csv"
 # steps of 5 uA, and both ends of the DAC range closely
 POINTS = sorted({5.0 * k for k in range(-9, 10)} | {-41.0, -39.0, 39.0, 41.0})
 
-# The calibration bench's ramp of 5 uA either way would only bound the
+# The calibration bench's ramp of 2.5 uA either way would only bound the
 # residuals beyond the DAC range, so the record's ramp reaches 20 uA.
 RAMP_UA = 20.0
 

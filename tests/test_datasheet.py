@@ -202,10 +202,10 @@ def test_truncated_raw_fails(drains_raw, tmp_path):
 def test_netlist_label_counts_runs_with_every_block_drawn():
     totals = {"cal": 4, "prbs": 2, "sleep": 2}
     extracted = {"cal": 4, "prbs": 1}
-    assert datasheet.netlist_label("cal", totals, extracted) == "extracted layout"
+    assert datasheet.netlist_label("cal", totals, extracted) == "every block extracted"
     assert datasheet.netlist_label("prbs", totals, extracted) == \
         "every block extracted in 1 of 2 runs"
-    assert datasheet.netlist_label("sleep", totals, extracted) == "schematic in part"
+    assert datasheet.netlist_label("sleep", totals, extracted) == "some blocks as schematics"
     with pytest.raises(DatasheetError, match="no runs of bench tia_ac"):
         datasheet.netlist_label("tia_ac", totals, extracted)
 

@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------
 
 import math
+import re
 import subprocess
 import sys
 
@@ -164,3 +165,54 @@ def test_bench_outside_signoff_fails(monkeypatch):
     assert run.returncode != 0
     assert run.stderr.startswith("error: ")
     assert " = " not in run.stdout
+
+
+# ----------------------------------------------------------------------
+# Power-down
+# ----------------------------------------------------------------------
+
+def model_levels(tmp_path, powerdown):
+    """Node voltages of the model at code 64, lit, awake or asleep."""
+    if not bench.OSDI.is_file():
+        pytest.fail(f"{bench.OSDI} is missing; build it with make all")
+    deck = tmp_path / "power_down.spice"
+    deck.write_text(f"""model with PD at {powerdown:g} V
+.include {bench.WRAPPER}
+vdd    VDD  0    1.8
+vpd    PD   0    {powerdown:g}
+iphotop VDD INP  20u
+iphoton VDD INN  20u
+iref   VDD  IREF 20u
+vclock CLK  0    1.8
+vhigh  CODE6 0   1.8
+vlow   CODE0 0   0
+rlow1  CODE1 CODE0 1
+rlow2  CODE2 CODE0 1
+rlow3  CODE3 CODE0 1
+rlow4  CODE4 CODE0 1
+rlow5  CODE5 CODE0 1
+xdut VDD 0 INP INN IREF CLK PD CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CMP OUTP OUTN
++ cielinkrx
+.control
+{bench.osdi_load()}
+op
+print v(inp) v(outp) v(outn) v(iref)
+.endc
+.end
+""")
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path,
+                         capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stdout + run.stderr
+    levels = dict(re.findall(r"^v\((\w+)\)\s*=\s*(\S+)", run.stdout, re.M))
+    assert set(levels) == {"inp", "outp", "outn", "iref"}, run.stdout
+    return {name: float(value) for name, value in levels.items()}
+
+
+def test_power_down_stops_the_model(tmp_path):
+    awake = model_levels(tmp_path, 0.0)
+    asleep = model_levels(tmp_path, 1.8)
+    assert awake["outp"] < 1.6 and awake["iref"] > 0.3
+    assert asleep["outp"] == pytest.approx(1.8, abs=5e-3)
+    assert asleep["outn"] == pytest.approx(1.8, abs=5e-3)
+    assert 1.8 < asleep["inp"] < 1.9
+    assert asleep["iref"] < 0.05

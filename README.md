@@ -75,41 +75,56 @@ about 0.4 V above VDD while the tail current is still off.
 <!-- results: written by make datasheet -->
 
 The table below is written by `make datasheet` from the sign-off run of commit
-8a0f4be, which ran `signoff run signoff/cielinkrx.toml` and `signoff run
-signoff/core.toml`. In all 52 deck runs of this sign-off run the core is the
-netlist extracted from its layout, and the limiter, comparator and bias are
-schematics, although signoff's own table marks every row as on the schematic.
-The model bench's transistor runs include the same netlists. Each row is the
-worst case over the corners tt (1.8 V, 27 C), ss_hot (1.71 V, 105 C, high R and
-high C), ss_cold (1.71 V, -40 C, high R and high C) and ff_cold (1.89 V, -40 C,
-low R and low C), and the datasheet gives every corner's value.
+93e7292, which ran `signoff run signoff/cielinkrx.toml`, `signoff run
+signoff/core.toml`, `signoff run signoff/limiter.toml`, `signoff run
+signoff/comparator.toml` and `signoff run signoff/bias.toml`. In all 68 deck
+runs of this sign-off run every listed block (core, limiter, comparator and
+bias) is the netlist extracted from its layout, and the model bench's
+transistor runs include the same netlists. signoff's own values file gives the
+rows the netlist label 'configured'. Each row is the worst case over the
+corners tt (1.8 V, 27 C), ss_hot (1.71 V, 105 C, high R and high C), ss_cold
+(1.71 V, -40 C, high R and high C) and ff_cold (1.89 V, -40 C, low R and low
+C), and the datasheet gives every corner's value.
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
 | Differential transimpedance at the TIA drains, 10 MHz | at least 78 dBOhm | 79.82 dBOhm | ff_cold | tia_ac |
-| TIA -3 dB bandwidth | at least 175 MHz | 235.9 MHz | ss_hot | tia_ac |
+| TIA -3 dB bandwidth | at least 175 MHz | 239.5 MHz | ss_hot | tia_ac |
 | TIA peaking | at most 1 dB | 0 dB | every corner | tia_ac |
-| Input-referred noise to 300 MHz, estimated from .noise | at most 250 nA | 65.59 nA | ss_hot | tia_noise |
-| Phase margin of the TIA feedback loop | at least 45 deg | 84.41 deg | ss_cold | tia_loop |
-| Operating point settled after the supply ramp | at most 1000 ns | 319 ns | ss_cold | powerup |
-| Input-referred offset after calibration | at most 2 uA | 0.5962 uA | ss_hot imbalance_ua=-8.0 | cal |
-| Input-referred offset after calibration, mismatch run | at most 2 uA | 0.4726 uA | tt imbalance_ua=-8.0 sample 1 | cal |
-| Input-referred offset before calibration, reported only | no limit (stretch) | 8.34 uA | ss_cold | cal |
+| Input-referred noise to 300 MHz, estimated from .noise | at most 250 nA | 66.22 nA | ss_hot | tia_noise |
+| Phase margin of the TIA feedback loop | at least 45 deg | 82.27 deg | ss_cold | tia_loop |
+| Operating point settled after the supply ramp | at most 1000 ns | 335 ns | ss_cold | powerup |
+| Input-referred offset after calibration | at most 2 uA | 0.4182 uA | ss_cold imbalance_ua=-8.0 | cal |
+| Input-referred offset after calibration, mismatch run | at most 2 uA | 0.5379 uA | tt imbalance_ua=8.0 sample 10 | cal |
+| Input-referred offset before calibration, reported only | no limit (stretch) | 8.332 uA | ss_cold | cal |
 | Calibration time from enable | at most 1000 ns | 475.3 ns | every corner | cal |
 | Bit errors over 254 bits of PRBS7, typical corner | at most 0 | 0 | tt | prbs |
 | Bit errors over 254 bits of PRBS7 | at most 0 | 0 | every corner | prbs |
-| Differential eye at the limiter output, eye centre | at least 300 mV | 697.5 mV | ff_cold | prbs |
-| Supply current | at most 5 mA | 0.9393 mA | tt | prbs |
-| Model bandwidth against the transistors | at most 10 % | 0.5051 % | ss_hot | model |
+| Differential eye at the limiter output, eye centre | at least 300 mV | 697.9 mV | ff_cold | prbs |
+| Supply current | at most 5 mA | 0.9438 mA | tt | prbs |
+| Model bandwidth against the transistors | at most 10 % | 0.9088 % | ss_cold | model |
 | Failures of the self-checking logic bench | at most 0 | 0 | tt | logic |
 | Unknown outputs after reset | at most 0 | 0 | tt | logic |
-| Setup slack of the routed logic | at least 0 ns | 2.202 ns | tt | flow |
-| Hold slack of the routed logic | at least 0 ns | 0.112 ns | tt | flow |
+| Setup slack of the routed logic | at least 0 ns | 2.077 ns | tt | flow |
+| Hold slack of the routed logic | at least 0 ns | 0.111 ns | tt | flow |
 | Routing violations of the logic | at most 0 | 0 | tt | flow |
-| TIA -3 dB bandwidth, typical | at least 250 MHz (stretch) | 266.4 MHz | tt | tia_ac |
-| Sensitivity at an error rate of 1e-9, from the model's noise | no limit (stretch) | 1.96 uA | ss_hot | model |
-| Input-referred offset after a search 1 us after power-up | at most 2 uA | 0.1751 uA | ss_cold | startup |
-| TIA -3 dB bandwidth with the drawn and extracted core | at least 175 MHz | 235.9 MHz | ss_hot | tia_ac |
+| TIA -3 dB bandwidth, typical | at least 250 MHz (stretch) | 270.7 MHz | tt | tia_ac |
+| Sensitivity at an error rate of 1e-9, from the model's noise | no limit (stretch) | 1.983 uA | ss_hot | model |
+| Input-referred offset after a search 1 us after power-up | at most 2 uA | 0.1828 uA | ss_cold | startup |
+| Current into the VDD pin in power-down, with CLK running, IREF on and the light off | at most 1 uA | -0.0002809 uA | tt | sleep_current |
+| Current into the VDD pin in power-down at every corner, for the leakage at 105 C | no limit (stretch) | 0.03737 uA | ss_hot | sleep_current |
+| Largest excursion beyond either rail through power-down entry, power-down and wake-up, with the light on | at most 100 mV | 41.61 mV | ff_cold | sleep |
+| Every block output settled after PD falls | at most 1000 ns | 627.8 ns | ss_cold | sleep |
+| Input-referred offset 1 us after wake-up, with the code held through power-down | at most 2 uA | 0.4183 uA | ss_cold imbalance_ua=-8.0 | wake_cal |
+| TIA -3 dB bandwidth with the drawn and extracted core | at least 175 MHz | 233.3 MHz | ss_hot | tia_ac |
+| Differential eye at the limiter output, eye centre, with the drawn and extracted limiter | at least 300 mV | 698.2 mV | ff_cold | prbs |
+| Input-referred offset after calibration, with the drawn and extracted comparator | at most 2 uA | 0.4188 uA | ss_cold imbalance_ua=-8.0 | cal |
+| Operating point settled after the supply ramp, with the drawn and extracted bias | at most 1000 ns | 257 ns | ss_cold | powerup |
+
+![Eye](doc/datasheet_eye.png)
+
+*Eye at the limiter output at ff_cold, the corner of the smallest eye,
+extracted layout, from the sign-off run of commit 93e7292.*
 
 <!-- end of results -->
 
@@ -127,9 +142,9 @@ comes from Magic's own SKY130 generator, called once per size through
 `layout/kit.py`, and the scripts place, mirror and wire the results. Each
 block has one VSS, every port is labelled on metal in its top cell, and each
 has a sign-off configuration of its own (`signoff/BLOCK.toml`) with DRC, LVS,
-extraction and one locked row on that block. The sizes are listed below, from
-the BLOCK.area_um2 figure of each block's sign-off run of commit b5e7411 or
-later, drawn layout.
+extraction and one locked row on that block. The sizes below come from the
+drawn layouts, and the areas from the BLOCK.area_um2 figure of each block's
+sign-off run of commit 93e7292.
 
 | Block | Script | Size | Area |
 |---|---|---|---|
@@ -169,6 +184,22 @@ writes a plot of each block from its GDS. `make datasheet` writes the same
 plots from the GDS of the sign-off run that it reads, with the captions below.
 
 <!-- layout plots: written by make datasheet -->
+
+![core layout](doc/core_layout.png)
+
+*Core (TIA and DAC), 106.5 um by 186.1 um, drawn layout, from the GDS of the sign-off run of commit 93e7292.*
+
+![limiter layout](doc/limiter_layout.png)
+
+*Limiter, 57.0 um by 97.0 um, drawn layout, from the GDS of the sign-off run of commit 93e7292.*
+
+![comparator layout](doc/comparator_layout.png)
+
+*Comparator, 31.2 um by 52.8 um, drawn layout, from the GDS of the sign-off run of commit 93e7292.*
+
+![bias layout](doc/bias_layout.png)
+
+*Bias block, 94.0 um by 32.7 um, drawn layout, from the GDS of the sign-off run of commit 93e7292.*
 
 <!-- end of layout plots -->
 
