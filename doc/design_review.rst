@@ -342,18 +342,19 @@ signoff/cielinkrx.toml, and are not locked.
        through power-down.
      - sleep excursion_mv at every corner; the planted fault
        release_taken_from_pd (the release NOR fed by PD on both inputs)
-       reads 420.8 mV at tt against 100 mV (a patched copy, signoff sim of sleep).
+       reads 358.2 to 463.8 mV over the four corners against 100 mV in the
+       sign-off run of commit 3b037a5.
 
-The power-down figures of the sign-off run of commit 93e7292 are listed below,
+The power-down figures of the sign-off run of commit 3b037a5 are listed below,
 all with every block extracted.
 
-.. csv-table:: Power-down rows, every block extracted, sign-off run of commit 93e7292
+.. csv-table:: Power-down rows, every block extracted, sign-off run of commit 3b037a5
    :header: "Row", "tt", "ss_hot", "ss_cold", "ff_cold", "Limit"
    :widths: 30, 12, 12, 12, 12, 12
 
    "sleep_current idd_ua (uA)", -0.0003, 0.0374, -0.0048, -0.0039, "1 at tt"
-   "sleep excursion_mv (mV)", 39.78, 38.40, 40.57, 41.61, 100
-   "sleep wakeup_ns (ns)", 597.1, 576.9, 627.8, 593.1, 1000
+   "sleep excursion_mv (mV)", 39.60, 38.10, 40.27, 41.06, 100
+   "sleep wakeup_ns (ns)", 597.6, 577.1, 629.1, 593.8, 1000
    "wake_cal residual_ua, worst sign (uA)", 0.0374, 0.0096, 0.4183, 0.0953, 2
 
 The power-down current at tt and at the cold corners is below what the clock's
@@ -388,7 +389,7 @@ clean clone. The four cases below were found and fixed.
        changed by themselves, to "configured" in its values file, and the
        pending row was removed.
      - signoff sim of tia_ac at tt once every block was drawn, and the
-       sign-off run of commit 93e7292.
+       sign-off runs of commits 93e7292 and 3b037a5.
    * - N6
      - The fault search_keeps_wrong_bit reran eight calibration transients,
        though the logic bench catches the same slip in under a second, and
@@ -403,7 +404,12 @@ clean clone. The four cases below were found and fixed.
        the cal transient is 0.88 us instead of 1.82 us. make signoff prints
        the one-thread time of every step of every configuration, faults
        included.
-     - CI_RATIO_TEXT
+     - make signoff of commit 40d48e9 and of commit 3b037a5 on one 8-core
+       machine, one after the other with nothing else running. The
+       one-thread time of every step, faults included, was 6175 s and
+       7119 s, a ratio of 1.15 against the 1.25 allowed. Before the
+       benches were shortened (commit 93e7292) it was 10719 s, a ratio of
+       1.74.
    * - N7
      - measure/ held the model's fit and bench, the imbalance sweep and the
        flow's report reader beside the bench figures.
@@ -419,4 +425,4 @@ clean clone. The four cases below were found and fixed.
      - make datasheet writes the README's eye plot and the layout plots of
        every block from the sign-off run that gives its table, with captions
        that name that run.
-     - make datasheet on the sign-off run of commit 93e7292.
+     - make datasheet on the sign-off run of commit 3b037a5.

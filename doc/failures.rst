@@ -140,8 +140,8 @@ VSS before any current flowed. IBCMP, with the smallest diode load, reached
 pull-downs of IBDAC, IBLIM and IBCMP now take WAITING, so they stay on until
 the TIA's diode takes more than half of its mirror's current. IBTIA keeps its
 switch on PD, since WAITING depends on it. The largest excursion is then
-39.8 mV at tt, on the inputs held by the clamps (sleep bench, extracted core
-and bias).
+39.6 mV at tt and 41.1 mV at ff_cold, on the inputs held by the clamps
+(sleep bench in the sign-off run of commit 3b037a5, every block extracted).
 
 13 PD without timing constraints in the routed logic
 ====================================================

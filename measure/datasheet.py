@@ -1119,7 +1119,8 @@ def generate(args):
                                      record, commit)
     readme = rewrite_readme(readme_text, readme_results(
         source, config, args, sentence, rows + block_rows, readme_eye))
-    readme = rewrite_readme(readme, "\n\n".join(layouts), LAYOUT_START, LAYOUT_END)
+    readme = rewrite_readme(readme, wrap_paragraphs("\n\n".join(layouts)),
+                            LAYOUT_START, LAYOUT_END)
 
     # Document
     vdd = [corner["vdd"] for corner in config["corner"]]

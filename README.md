@@ -75,7 +75,7 @@ about 0.4 V above VDD while the tail current is still off.
 <!-- results: written by make datasheet -->
 
 The table below is written by `make datasheet` from the sign-off run of commit
-93e7292, which ran `signoff run signoff/cielinkrx.toml`, `signoff run
+3b037a5, which ran `signoff run signoff/cielinkrx.toml`, `signoff run
 signoff/core.toml`, `signoff run signoff/limiter.toml`, `signoff run
 signoff/comparator.toml` and `signoff run signoff/bias.toml`. In all 68 deck
 runs of this sign-off run every listed block (core, limiter, comparator and
@@ -94,14 +94,14 @@ C), and the datasheet gives every corner's value.
 | Input-referred noise to 300 MHz, estimated from .noise | at most 250 nA | 66.22 nA | ss_hot | tia_noise |
 | Phase margin of the TIA feedback loop | at least 45 deg | 82.27 deg | ss_cold | tia_loop |
 | Operating point settled after the supply ramp | at most 1000 ns | 335 ns | ss_cold | powerup |
-| Input-referred offset after calibration | at most 2 uA | 0.4182 uA | ss_cold imbalance_ua=-8.0 | cal |
-| Input-referred offset after calibration, mismatch run | at most 2 uA | 0.5379 uA | tt imbalance_ua=8.0 sample 10 | cal |
+| Input-referred offset after calibration | at most 2 uA | 0.4181 uA | ss_cold imbalance_ua=-8.0 | cal |
+| Input-referred offset after calibration, mismatch run | at most 2 uA | 0.538 uA | tt imbalance_ua=8.0 sample 10 | cal |
 | Input-referred offset before calibration, reported only | no limit (stretch) | 8.332 uA | ss_cold | cal |
 | Calibration time from enable | at most 1000 ns | 475.3 ns | every corner | cal |
 | Bit errors over 254 bits of PRBS7, typical corner | at most 0 | 0 | tt | prbs |
 | Bit errors over 254 bits of PRBS7 | at most 0 | 0 | every corner | prbs |
 | Differential eye at the limiter output, eye centre | at least 300 mV | 697.9 mV | ff_cold | prbs |
-| Supply current | at most 5 mA | 0.9438 mA | tt | prbs |
+| Supply current | at most 5 mA | 0.9436 mA | tt | prbs |
 | Model bandwidth against the transistors | at most 10 % | 0.9088 % | ss_cold | model |
 | Failures of the self-checking logic bench | at most 0 | 0 | tt | logic |
 | Unknown outputs after reset | at most 0 | 0 | tt | logic |
@@ -110,21 +110,21 @@ C), and the datasheet gives every corner's value.
 | Routing violations of the logic | at most 0 | 0 | tt | flow |
 | TIA -3 dB bandwidth, typical | at least 250 MHz (stretch) | 270.7 MHz | tt | tia_ac |
 | Sensitivity at an error rate of 1e-9, from the model's noise | no limit (stretch) | 1.983 uA | ss_hot | model |
-| Input-referred offset after a search 1 us after power-up | at most 2 uA | 0.1828 uA | ss_cold | startup |
+| Input-referred offset after a search 1 us after power-up | at most 2 uA | 0.1834 uA | ss_cold | startup |
 | Current into the VDD pin in power-down, with CLK running, IREF on and the light off | at most 1 uA | -0.0002809 uA | tt | sleep_current |
 | Current into the VDD pin in power-down at every corner, for the leakage at 105 C | no limit (stretch) | 0.03737 uA | ss_hot | sleep_current |
-| Largest excursion beyond either rail through power-down entry, power-down and wake-up, with the light on | at most 100 mV | 41.61 mV | ff_cold | sleep |
-| Every block output settled after PD falls | at most 1000 ns | 627.8 ns | ss_cold | sleep |
+| Largest excursion beyond either rail through power-down entry, power-down and wake-up, with the light on | at most 100 mV | 41.06 mV | ff_cold | sleep |
+| Every block output settled after PD falls | at most 1000 ns | 629.1 ns | ss_cold | sleep |
 | Input-referred offset 1 us after wake-up, with the code held through power-down | at most 2 uA | 0.4183 uA | ss_cold imbalance_ua=-8.0 | wake_cal |
 | TIA -3 dB bandwidth with the drawn and extracted core | at least 175 MHz | 233.3 MHz | ss_hot | tia_ac |
 | Differential eye at the limiter output, eye centre, with the drawn and extracted limiter | at least 300 mV | 698.2 mV | ff_cold | prbs |
-| Input-referred offset after calibration, with the drawn and extracted comparator | at most 2 uA | 0.4188 uA | ss_cold imbalance_ua=-8.0 | cal |
+| Input-referred offset after calibration, with the drawn and extracted comparator | at most 2 uA | 0.4187 uA | ss_cold imbalance_ua=-8.0 | cal |
 | Operating point settled after the supply ramp, with the drawn and extracted bias | at most 1000 ns | 257 ns | ss_cold | powerup |
 
 ![Eye](doc/datasheet_eye.png)
 
-*Eye at the limiter output at ff_cold, the corner of the smallest eye,
-extracted layout, from the sign-off run of commit 93e7292.*
+*Eye at the limiter output at ff_cold, the corner of the smallest eye, every
+block extracted, from the sign-off run of commit 3b037a5.*
 
 <!-- end of results -->
 
@@ -144,7 +144,7 @@ block has one VSS, every port is labelled on metal in its top cell, and each
 has a sign-off configuration of its own (`signoff/BLOCK.toml`) with DRC, LVS,
 extraction and one locked row on that block. The sizes below come from the
 drawn layouts, and the areas from the BLOCK.area_um2 figure of each block's
-sign-off run of commit 93e7292.
+sign-off run of commit 3b037a5.
 
 | Block | Script | Size | Area |
 |---|---|---|---|
@@ -187,19 +187,23 @@ plots from the GDS of the sign-off run that it reads, with the captions below.
 
 ![core layout](doc/core_layout.png)
 
-*Core (TIA and DAC), 106.5 um by 186.1 um, drawn layout, from the GDS of the sign-off run of commit 93e7292.*
+*Core (TIA and DAC), 106.5 um by 186.1 um, drawn layout, from the GDS of the
+sign-off run of commit 3b037a5.*
 
 ![limiter layout](doc/limiter_layout.png)
 
-*Limiter, 57.0 um by 97.0 um, drawn layout, from the GDS of the sign-off run of commit 93e7292.*
+*Limiter, 57.0 um by 97.0 um, drawn layout, from the GDS of the sign-off run of
+commit 3b037a5.*
 
 ![comparator layout](doc/comparator_layout.png)
 
-*Comparator, 31.2 um by 52.8 um, drawn layout, from the GDS of the sign-off run of commit 93e7292.*
+*Comparator, 31.2 um by 52.8 um, drawn layout, from the GDS of the sign-off run
+of commit 3b037a5.*
 
 ![bias layout](doc/bias_layout.png)
 
-*Bias block, 94.0 um by 32.7 um, drawn layout, from the GDS of the sign-off run of commit 93e7292.*
+*Bias block, 94.0 um by 32.7 um, drawn layout, from the GDS of the sign-off run
+of commit 3b037a5.*
 
 <!-- end of layout plots -->
 
@@ -282,7 +286,23 @@ every listed block extracted, and the time of each command bench. It ends with
 the one-thread time of every step of every configuration, planted faults
 included.
 
-CI_TIME
+The one-thread time below was measured on one 8-core machine, for this
+design and for commit 40d48e9 before power-down and the three drawn blocks,
+one run after the other with no other simulation running. Commit 40d48e9 ran
+in a clean clone under its own `make test`, this design under `make signoff`,
+and both totals come from `python -m measure.runtime --total` on the run
+folders.
+
+| Run | Configurations | One-thread time, faults included |
+|---|---|---|
+| commit 40d48e9 | cielinkrx, core | 6175 s |
+| commit 3b037a5 | cielinkrx, core, limiter, comparator, bias | 7119 s |
+
+The ratio is 1.15, and the second run took 21.9 minutes of wall time. In it
+the 68 deck runs of the receiver took 4762 s (cal 1679 s, wake_cal 1124 s,
+prbs 849 s, startup 660 s, the rest 450 s), its command benches 699 s (model
+473 s, flow 225 s, logic 1 s), its five planted faults 404 s of wall time, and
+the four block configurations 597 s together.
 
 ## 6 Layout of the repository
 
