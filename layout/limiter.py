@@ -20,7 +20,6 @@ SIDE_STRAP    = 1.0
 WIRE          = 0.3
 STITCH        = 0.01
 OVERLAP       = 0.1
-IMPLANT       = 0.125
 RESISTOR_MARK = (86, 20)
 VIA_HALF      = 0.16
 CONTACT_HALF  = 0.145
@@ -218,8 +217,8 @@ def draw_pair(cell, finger, strap_top):
     for x in (-DUMMY_X, -c, c, DUMMY_X):
         kit.place(cell, finger, x, upper_origin)
         kit.place(cell, finger, x, lower_origin, x_reflection=True)
-    kit.rect(cell, "nsdm", -DUMMY_X + implant[0], bottom - IMPLANT,
-             DUMMY_X + implant[2], top + IMPLANT)
+    kit.rect(cell, "nsdm", -DUMMY_X + implant[0], bottom - kit.IMPLANT,
+             DUMMY_X + implant[2], top + kit.IMPLANT)
 
     # TAIL plate over the inner sources, down to the tail via
     kit.rect(cell, "met1", -source - stripe_half, channel - CHANNEL - OVERLAP,

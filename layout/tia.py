@@ -24,7 +24,6 @@ OVERLAP       = 0.1
 RAIL_TAP      = (0.35, 0.85)
 TAP_MARGIN    = 0.5
 TAP_WIDTH     = 0.5
-IMPLANT       = 0.125
 RESISTOR_MARK = (86, 20)
 
 # tail mirror row
@@ -65,6 +64,7 @@ TOP_GAP       = 0.6
 CLAMP_X       = 14.5
 CLAMP_DROP    = 2.5
 CLAMP_SUPPLY  = 1.25    # VDD riser outside the clamp's diffusion
+CLAMP_STRAP   = (0.6, 1.0)   # source strap top and bottom, below the clamp centre
 WIRE          = 0.3
 
 
@@ -233,8 +233,8 @@ def draw():
         half(HALF_X, row)
         for x in (-DUMMY_X, DUMMY_X):
             finger_at(x, row, row < 0)
-    kit.rect(cell, "nsdm", -DUMMY_X - finger_box[2] - IMPLANT, bottom - IMPLANT,
-             DUMMY_X + finger_box[2] + IMPLANT, top + IMPLANT)
+    kit.rect(cell, "nsdm", -DUMMY_X - finger_box[2] - kit.IMPLANT, bottom - kit.IMPLANT,
+             DUMMY_X + finger_box[2] + kit.IMPLANT, top + kit.IMPLANT)
 
     # TAIL in li across the channel, down to the tail bus in met1
     plate = CHANNEL - pad_gap
@@ -294,16 +294,17 @@ def draw():
     # Input clamps, mirrored about the middle line
     # ------------------------------------------------------------------
 
-    clamp = kit.device("pfet_01v8", kit.size_name("tia_clamp", sizes["tia_clamp_width"],
-                                              sizes["tia_clamp_length"]),
-                       w=sizes["tia_clamp_width"], l=sizes["tia_clamp_length"], nf=1,
+    clamp_width, clamp_length = sizes["tia_clamp_width"], sizes["tia_clamp_length"]
+    clamp = kit.device("pfet_01v8", kit.size_name("tia_clamp", clamp_width, clamp_length),
+                       w=clamp_width, l=clamp_length, nf=1,
                        guard=1, topc=1, botc=0, glc=1, grc=1, gtc=0, gbc=0)
-    (source_x, drain_x), clamp_half = kit.stripes(clamp, "met1", kit.extent(clamp, "diff")[3])
+    clamp_top = kit.extent(clamp, "diff")[3]
+    (source_x, drain_x), clamp_half = kit.stripes(clamp, "met1", clamp_top)
     ring_x = min(b[0][0] for b in kit.shapes_of(clamp, "li"))
-    gate_pad = [b for b in kit.shapes_of(clamp, "met1") if b[0][1] > kit.extent(clamp, "diff")[3]][0]
+    gate_pad = [b for b in kit.shapes_of(clamp, "met1") if b[0][1] > clamp_top][0]
     clamp_y = channel - CLAMP_DROP
     gate_y = clamp_y + (gate_pad[0][1] + gate_pad[1][1]) / 2
-    drain_y = clamp_y
+    strap_top, strap_bottom = clamp_y - CLAMP_STRAP[0], clamp_y - CLAMP_STRAP[1]
     clamp_risers = []
     for sign in (-1, 1):
         x = sign * CLAMP_X
@@ -315,18 +316,18 @@ def draw():
         # source to the N ring in li, and up to the VDD rail in met1
         outer = x - sign * source_x
         ring = x - sign * ring_x
-        kit.rect(cell, "li", ring, clamp_y - 0.9, outer - sign * clamp_half, clamp_y - 0.6)
+        kit.rect(cell, "li", ring, strap_top - 0.3, outer - sign * clamp_half, strap_top)
         riser_x = x + sign * CLAMP_SUPPLY
-        kit.rect(cell, "met1", riser_x + sign * WIRE / 2, clamp_y - 1.0,
-                 outer - sign * clamp_half, clamp_y - 0.6)
+        kit.rect(cell, "met1", riser_x + sign * WIRE / 2, strap_bottom,
+                 outer - sign * clamp_half, strap_top)
         clamp_risers.append(riser_x)
 
         # drain across to the input trunk in met3
         inner = x - sign * drain_x
-        kit.via_stack(cell, inner, drain_y, "met1", "met3")
-        kit.via_stack(cell, sign * INPUT_X, drain_y, "met2", "met3")
-        kit.rect(cell, "met3", min(inner, sign * INPUT_X) - WIRE / 2, drain_y - WIRE / 2,
-                 max(inner, sign * INPUT_X) + WIRE / 2, drain_y + WIRE / 2)
+        kit.via_stack(cell, inner, clamp_y, "met1", "met3")
+        kit.via_stack(cell, sign * INPUT_X, clamp_y, "met2", "met3")
+        kit.rect(cell, "met3", min(inner, sign * INPUT_X) - WIRE / 2, clamp_y - WIRE / 2,
+                 max(inner, sign * INPUT_X) + WIRE / 2, clamp_y + WIRE / 2)
 
         # gate up to the RELEASE line
         kit.via_stack(cell, x, gate_y, "met1", "met3")
@@ -429,7 +430,7 @@ def draw():
     # VDD rail, clamp risers and load heads
     pin("VDD", "met1", -HALF_WIDTH, height - RAIL, HALF_WIDTH, height)
     for x in clamp_risers:
-        kit.rect(cell, "met1", x - WIRE / 2, clamp_y - 1.0, x + WIRE / 2, height - RAIL + OVERLAP)
+        kit.rect(cell, "met1", x - WIRE / 2, strap_bottom, x + WIRE / 2, height - RAIL + OVERLAP)
     for sign, row in ((-1, 4), (1, 3)):
         lead(load_rows, load_ends, row, sign * SUPPLY_X[1], sign)
         kit.rect(cell, "met1", sign * SUPPLY_X[0], load_rows[row] - load_ends[row][2],
