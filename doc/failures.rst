@@ -150,7 +150,8 @@ The first flow run on the logic with PD stopped with "There is 1
 unconstrained endpoint", which the flow's report reader counts as a failure.
 PD comes from the host's registers like CAL_EN, so it now has the same input
 delays in flow/constraint.sdc. The routed logic then has a setup slack of
-2.077 ns and a hold slack of 0.111 ns with no violation (make flow).
+2.077 ns and a hold slack of 0.111 ns with no violation (make flow, and the
+flow bench of the sign-off run of commit 3b037a5).
 
 14 Layout rule failures in the first drawings
 =============================================

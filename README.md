@@ -68,7 +68,9 @@ inputs to VDD, so light on the photodiodes circulates through the clamps and
 no current flows in RF and RD. When PD falls, the bias block raises RELEASE,
 which opens the clamps, only once the TIA's bias diode takes more than half of
 its mirror's current. Opened at once, the clamps would let the inputs charge
-about 0.4 V above VDD while the tail current is still off.
+above VDD while the tail current is still off. The planted fault
+release_taken_from_pd, which opens them at once, puts the inputs 358 mV to
+464 mV above VDD over the four corners in the sign-off run of commit 3b037a5.
 
 ## 2 Results
 
