@@ -15,6 +15,7 @@ import numpy as np
 from measure import ac, noise, offset
 from measure.ac import MeasureError
 from measure.raw import RawFileError, find_plot, read_raw
+from measure.run import corner_name
 
 from . import fit
 
@@ -651,12 +652,10 @@ FIT_OUT    = Path("build/model/fit")
 
 
 def fit_at(process, temp):
-    from .run import corner_name
-
     name = corner_name(process, temp)
     FIT_CONFIG.parent.mkdir(parents=True, exist_ok=True)
     FIT_CONFIG.write_text("\n".join([
-        "# Written by measure/model.py for make model; not a sign-off.",
+        "# Written by model/bench.py for make model; not a sign-off.",
         'include = "signoff/cielinkrx.toml"',
         'name    = "model_fit"',
         "",
