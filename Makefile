@@ -69,6 +69,7 @@ $(BUILD)/size/sizes.spice: $(TABLES)/nfet_01v8.csv sizing/size.py | venv
 rtl: tools
 	mkdir -p $(RTL_OUT)
 	iverilog -g2012 -Wall -s cal_sar_cosim -o $(RTL_OUT)/cal_sar.vvp rtl/cal_sar.sv bench/cal_sar_cosim.sv
+	iverilog -g2012 -Wall -s cal_sar_dual_cosim -o $(RTL_OUT)/cal_sar_dual.vvp rtl/cal_sar.sv bench/cal_sar_dual_cosim.sv
 
 stimulus: venv
 	$(PYTHON) -m measure.prbs bench/prbs7.spice
