@@ -135,6 +135,8 @@ module cal_sar_bench;
         result         = expected[7];
         range_expected = (result == 7'd0) || (result == 7'd127);
         done_edge      = 0;
+        // CAL_DONE keeps its old value through the two synchroniser edges
+        // and falls on the start edge, in the cycle that sees the edge (D1)
         for (int edge_count = first_edge; edge_count < first_edge + SEARCH_EDGES; edge_count++) begin
             edge_after();
             if (CAL_DONE === 1'b1 && done_edge == 0 && edge_count >= first_edge + 2)

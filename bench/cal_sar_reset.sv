@@ -5,10 +5,14 @@
 
 `timescale 1ns / 1ps
 
-module cal_sar_reset;
+module cal_sar_reset #(
+    parameter int CHANNELS = 1
+);
 
     localparam real PERIOD_NS   = 50.0;
-    localparam int  STATES      = 12;
+    localparam int  INPUTS      = 12;
+    localparam int  STATES      = INPUTS ** CHANNELS;
+    localparam int  WIDTH       = 9 * CHANNELS;
     localparam int  CHECK_EDGES = 5;
 
     logic CLK   = 1'b0;
@@ -20,19 +24,31 @@ module cal_sar_reset;
     // One logic per input state
     // ------------------------------------------------------------------
 
-    // CAL_EN low and high against CMP 0, 1 and unknown, awake and asleep,
-    // state 0 rightmost
-    logic [STATES-1:0] enable     = 12'b111000_111000;
-    logic [STATES-1:0] comparator = 12'bx10x10_x10x10;
-    logic [STATES-1:0] sleep      = 12'b111111_000000;
-    logic [8:0]        outputs [0:STATES-1];
+    // Each channel takes CAL_EN low and high against CMP 0, 1 and unknown,
+    // awake and asleep, input 0 rightmost. With two channels every input
+    // of one meets every input of the other.
+    localparam logic [INPUTS-1:0] ENABLE     = 12'b111000_111000;
+    localparam logic [INPUTS-1:0] COMPARATOR = 12'bx10x10_x10x10;
+    localparam logic [INPUTS-1:0] SLEEP      = 12'b111111_000000;
+
+    logic [CHANNELS-1:0] enable     [0:STATES-1];
+    logic [CHANNELS-1:0] comparator [0:STATES-1];
+    logic [CHANNELS-1:0] sleep      [0:STATES-1];
+    logic [WIDTH-1:0]    outputs    [0:STATES-1];
 
     for (genvar state = 0; state < STATES; state++) begin : states
-        logic [6:0] code;
-        logic       done;
-        logic       range;
+        logic [7*CHANNELS-1:0] code;
+        logic [CHANNELS-1:0]   done;
+        logic [CHANNELS-1:0]   range;
 
-        cal_sar logic_core (
+        for (genvar channel = 0; channel < CHANNELS; channel++) begin : channels
+            localparam int SELECTED = (state / (INPUTS ** channel)) % INPUTS;
+            assign enable[state][channel]     = ENABLE[SELECTED];
+            assign comparator[state][channel] = COMPARATOR[SELECTED];
+            assign sleep[state][channel]      = SLEEP[SELECTED];
+        end
+
+        cal_sar #(.CHANNELS(CHANNELS)) logic_core (
             .CLK       (CLK),
             .RST_N     (RST_N),
             .CAL_EN    (enable[state]),
@@ -56,7 +72,7 @@ module cal_sar_reset;
         int count;
         for (int state = 0; state < STATES; state++) begin
             count = 0;
-            for (int position = 0; position < 9; position++)
+            for (int position = 0; position < WIDTH; position++)
                 if (outputs[state][position] !== 1'b0 && outputs[state][position] !== 1'b1)
                     count++;
             if (count > 0)
@@ -86,6 +102,7 @@ module cal_sar_reset;
             #1;
             count_unknown($sformatf("edge %0d after release", edge_count));
         end
+        $display("channels = %0d", CHANNELS);
         $display("unknown_outputs = %0d", unknown_outputs);
         $display("cal_sar_reset complete");
         $finish(0);

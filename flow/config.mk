@@ -11,10 +11,13 @@ LIBERTY_FOLDER := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 # Design
 # ----------------------------------------------------------------------
 
+CHANNELS ?= 1
+
 export DESIGN_NAME        = cal_sar
 export DESIGN_NICKNAME    = cal_sar
 export PLATFORM           = sky130hd
 export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/cal_sar.sv
+export VERILOG_TOP_PARAMS = CHANNELS $(CHANNELS)
 export SDC_FILE           = $(FLOW_FOLDER)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
@@ -36,8 +39,16 @@ export SETUP_SLACK_MARGIN = 0.1
 # Floorplan
 # ----------------------------------------------------------------------
 
-# Two power stripe pitches of met4 and met5 in each direction
+# Two power stripe pitches of met4 and met5 in each direction for one
+# channel, three for two
+ifeq ($(CHANNELS),1)
 export DIE_AREA  = 0 0 70 70
 export CORE_AREA = 5 5 65 65
+else ifeq ($(CHANNELS),2)
+export DIE_AREA  = 0 0 97 97
+export CORE_AREA = 5 5 92 92
+else
+$(error CHANNELS must be 1 or 2, not $(CHANNELS))
+endif
 
 export PLACE_DENSITY = 0.50

@@ -13,6 +13,7 @@ from pathlib import Path
 
 ROOT    = Path(__file__).resolve().parent.parent
 SCRIPT  = ROOT / "flow" / "run.sh"
+WIDTHS  = (1, 2)
 CORNERS = ("slow", "fast")
 STAGE   = Path("sky130hd") / "cal_sar" / "base"
 
@@ -86,15 +87,20 @@ def parse_timing(text, corner):
             "hold":  section_slack("hold",  found["hold"])}
 
 
-def worse_corner(slacks):
-    """Worse setup and hold slack over corners, each with its corner."""
-    missing = [corner for corner in CORNERS if corner not in slacks]
+def worse_case(slacks):
+    """Worse setup and hold slack over widths and corners, each with its case.
+
+    slacks is keyed by (channels, corner).
+    """
+    cases = [(channels, corner) for channels in WIDTHS for corner in CORNERS]
+    missing = [f"{corner} of {channels} channel{'s' if channels > 1 else ''}"
+               for channels, corner in cases if (channels, corner) not in slacks]
     if missing:
-        raise FlowError(f"no timing of corner {', '.join(missing)}")
+        raise FlowError(f"no timing of {', '.join(missing)}")
     worse = {}
     for check in ("setup", "hold"):
-        corner = min(CORNERS, key=lambda name: slacks[name][check])
-        worse[check] = (slacks[corner][check], corner)
+        case = min(cases, key=lambda key: slacks[key][check])
+        worse[check] = (slacks[case][check], case)
     return worse
 
 
@@ -141,6 +147,14 @@ def routed_violations(report, log):
     return count
 
 
+def most_violations(counts):
+    """Larger routing violation count over widths, keyed by channels."""
+    missing = [str(channels) for channels in WIDTHS if channels not in counts]
+    if missing:
+        raise FlowError(f"no routing check of width {', '.join(missing)}")
+    return max(counts[channels] for channels in WIDTHS)
+
+
 def cell_count(report_log):
     """Cells of the routed logic, and the total with fill and tap cells."""
     total = fill = tap = None
@@ -169,6 +183,33 @@ def read(path):
     return path.read_text()
 
 
+def run_flows(work):
+    """Stock flow of every width, side by side on one core each."""
+    runs = {}
+    for channels in WIDTHS:
+        runs[channels] = subprocess.Popen(
+            ["bash", str(SCRIPT), str(work / f"channels_{channels}"), str(channels)],
+            cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    errors = []
+    for channels, run in runs.items():
+        stdout, stderr = run.communicate()
+        if run.returncode != 0:
+            errors.append(f"width {channels}: {(stderr.strip() or stdout.strip())[-400:]}")
+    if errors:
+        raise FlowError("flow failed: " + "; ".join(errors))
+
+
+def read_width(folder):
+    """Slack of each corner, violations, cell counts and flow time of one width."""
+    slacks = {corner: parse_timing(read(folder / "timing" / f"{corner}.rpt"), corner)
+              for corner in CORNERS}
+    violations = routed_violations(read(folder / "reports" / STAGE / "5_route_drc.rpt"),
+                                   read(folder / "logs" / STAGE / "5_2_route.log"))
+    cells = cell_count(read(folder / "logs" / STAGE / "6_report.log"))
+    seconds = read(folder / "flow_time.txt").split()[-1]
+    return slacks, violations, cells, seconds
+
+
 def main():
     parser = argparse.ArgumentParser(description="routed logic, slack and routing check")
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"),
@@ -181,28 +222,34 @@ def main():
         # A stale work folder would let the stock flow skip its stages
         if work.exists():
             shutil.rmtree(work)
-        run = subprocess.run(["bash", str(SCRIPT), str(work)], cwd=ROOT,
-                             capture_output=True, text=True)
-        if run.returncode != 0:
-            raise FlowError(f"flow failed: {(run.stderr.strip() or run.stdout.strip())[-400:]}")
-        slacks = {corner: parse_timing(read(work / "timing" / f"{corner}.rpt"), corner)
-                  for corner in CORNERS}
-        worse = worse_corner(slacks)
-        violations = routed_violations(read(work / "reports" / STAGE / "5_route_drc.rpt"),
-                                       read(work / "logs" / STAGE / "5_2_route.log"))
-        logic_cells, all_cells = cell_count(read(work / "logs" / STAGE / "6_report.log"))
-        seconds = read(work / "flow_time.txt").split()[-1]
+        work.mkdir(parents=True)
+        run_flows(work)
+        slacks = {}
+        violations = {}
+        widths = {}
+        for channels in WIDTHS:
+            corners, count, cells, seconds = read_width(work / f"channels_{channels}")
+            for corner in CORNERS:
+                slacks[(channels, corner)] = corners[corner]
+            violations[channels] = count
+            widths[channels] = (cells, seconds)
+        worse = worse_case(slacks)
+        most = most_violations(violations)
     except FlowError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for corner in CORNERS:
-        print(f"corner {corner}: setup slack {slacks[corner]['setup']:.3f} ns, "
-              f"hold slack {slacks[corner]['hold']:.3f} ns", file=sys.stderr)
-    print(f"{logic_cells} cells without fill and tap cells, {all_cells} in all; "
-          f"stock flow {seconds} s", file=sys.stderr)
+    for channels in WIDTHS:
+        (logic_cells, all_cells), seconds = widths[channels]
+        for corner in CORNERS:
+            print(f"{channels} channel{'s' if channels > 1 else ''}, corner {corner}: "
+                  f"setup slack {slacks[(channels, corner)]['setup']:.3f} ns, "
+                  f"hold slack {slacks[(channels, corner)]['hold']:.3f} ns", file=sys.stderr)
+        print(f"{channels} channel{'s' if channels > 1 else ''}: {logic_cells} cells without "
+              f"fill and tap cells, {all_cells} in all, {violations[channels]} routing "
+              f"violations; stock flow {seconds} s", file=sys.stderr)
     print(f"setup_slack_ns = {worse['setup'][0]:.3f}")
     print(f"hold_slack_ns = {worse['hold'][0]:.3f}")
-    print(f"violations = {violations}")
+    print(f"violations = {most}")
     return 0
 
 

@@ -6,10 +6,16 @@
 
 set -euo pipefail
 
-work=${1:?usage: flow/run.sh WORK_FOLDER}
+work=${1:?usage: flow/run.sh WORK_FOLDER CHANNELS}
+channels=${2:?usage: flow/run.sh WORK_FOLDER CHANNELS}
 flow_folder=$(cd "$(dirname "$0")" && pwd)
 
 fail() { echo "error: $*" >&2; exit 1; }
+
+case $channels in
+    1|2) ;;
+    *) fail "CHANNELS must be 1 or 2, not $channels" ;;
+esac
 
 [ -n "${FLOW_HOME:-}" ] || fail "FLOW_HOME is not set"
 [ -n "${PDK_ROOT:-}" ]  || fail "PDK_ROOT is not set"
@@ -28,11 +34,12 @@ libraries=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 # Stock flow
 # ----------------------------------------------------------------------
 
-# The flow runs from the work folder so that its stray files land there
+# The flow runs from the work folder so that its stray files land there.
+# One core each lets both widths run side by side on two.
 start=$(date +%s)
 (cd "$work" && make -f "$FLOW_HOME/Makefile" \
     DESIGN_CONFIG="$flow_folder/config.mk" WORK_HOME="$work" FLOW_VARIANT=base \
-    NUM_CORES=2) > "$work/flow.log" 2>&1 \
+    CHANNELS="$channels" NUM_CORES=1) > "$work/flow.log" 2>&1 \
     || fail "stock flow failed, see $work/flow.log"
 echo "flow_seconds $(( $(date +%s) - start ))" > "$work/flow_time.txt"
 
@@ -56,7 +63,7 @@ for corner in slow fast; do
     TIMING_SDC=$flow_folder/constraint.sdc \
     TIMING_SPEF=$work/timing/$corner.spef \
     TIMING_REPORT=$work/timing/$corner.rpt \
-        openroad -no_init -no_splash -exit -threads 2 "$flow_folder/timing.tcl" \
+        openroad -no_init -no_splash -exit -threads 1 "$flow_folder/timing.tcl" \
         > "$work/timing/$corner.log" 2>&1 \
         || fail "timing of the $corner corner failed, see $work/timing/$corner.log"
 done
