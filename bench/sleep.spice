@@ -1,4 +1,4 @@
-* sleep: power-down entry, power-down and wake-up with the light on
+* sleep: wake-up, power-down entry and power-down with the light on
 * ----------------------------------------------------------------------
 * sleep.spice
 * Rail excursions through power-down and the wake-up time
@@ -10,28 +10,33 @@
 .include fixture.spice
 .include code.spice
 
-* The operating point is taken awake, and the run sleeps from 100 ns to
-* 500 ns. CLK is held high, as in the powerup bench, so that the operating
-* point is a steady one.
-.param sleep_begin = 100n
-.param sleep_end   = 500n
+* The operating point of the awake receiver comes from the dc value of
+* PD, and the run starts from the one taken asleep, so that every slow
+* internal bias starts discharged. The run wakes, settles for longer than
+* the wake-up limit, and sleeps for the last 300 ns. CLK is held high, as
+* in the powerup bench, so that both operating points are steady ones.
+.param wake_at     = 20n
+.param sleep_at    = 1220n
 .param pd_edge     = 200p
 
 vdd        VDD        0 {vdd}
-vpowerdown POWERDOWN  0 dc 0 pwl(0 0 {sleep_begin} 0 {sleep_begin + pd_edge} {vdd}
-+                                {sleep_end} {vdd} {sleep_end + pd_edge} 0)
+vpowerdown POWERDOWN  0 dc 0 pwl(0 {vdd} {wake_at} {vdd} {wake_at + pd_edge} 0
++                                {sleep_at} 0 {sleep_at + pd_edge} {vdd})
 rclock     VDD        CLK  50
 
 xdut VDD 0 INP INN IREF CLK PD CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CMP OUTP OUTN
 + cielinkrx
 
+* Every node is saved, so that the rail excursion covers each net inside
+* the blocks.
 .control
 set num_threads=1
 set filetype=binary
-save VDD PD INP INN IREF OUTP OUTN xdut.tiap xdut.tian xdut.ibtia xdut.ibdac xdut.iblim xdut.ibcmp xdut.xbias.pgate xdut.release
+save INP INN OUTP OUTN xdut.tiap xdut.tian xdut.ibtia xdut.ibdac xdut.iblim xdut.ibcmp
 op
 write sleep_op.raw INP INN OUTP OUTN xdut.tiap xdut.tian xdut.ibtia xdut.ibdac xdut.iblim xdut.ibcmp
-tran 0.2n 1.6u 0 2n
-write sleep.raw VDD PD INP INN IREF OUTP OUTN xdut.tiap xdut.tian xdut.ibtia xdut.ibdac xdut.iblim xdut.ibcmp xdut.xbias.pgate xdut.release
+save all
+tran 0.2n 1.52u 0 2n
+write sleep.raw all
 .endc
 .end

@@ -36,6 +36,7 @@ BAR_EXTRA       = 0.45             # gate bar below or above the gate pads
 LOGIC_GAP       = 3.0              # mirror row end to the logic
 LOGIC_SPACE     = 0.6              # between logic devices
 LOGIC_STEP      = 0.1
+IMPLANT_SPACE   = 0.38             # nsdm and psdm spacing
 
 # channel
 TRACK_PITCH     = 1.0
@@ -54,8 +55,11 @@ VIA_HALF        = 0.16
 
 # channel tracks, top first
 # Nets of the logic pfets sit above those that only nfets reach, so that
-# risers from the two logic rows rarely share a height.
-TRACKS = ["PGATE", "WAITING", "PDB", "PD", "RELEASE",
+# risers from the two logic rows rarely share a height. PD and PDB swing
+# against each other at every PD edge, so PGATE, the stiffest net, runs
+# between them, and WAITING and RELEASE, which must not be lifted past
+# VDD, lie clear of PDB and of PD respectively.
+TRACKS = ["WAITING", "PD", "PGATE", "PDB", "RELEASE",
           "IBTIA", "IBDAC", "IBLIM", "IBCMP", "IREF"]
 LEFT_PORTS  = ["IBTIA", "IBDAC", "IBLIM", "IBCMP"]
 RIGHT_PORTS = ["IREF", "PD", "RELEASE"]
@@ -72,23 +76,26 @@ MIRROR_NETS = {"T": "IBTIA", "A": "IBDAC", "L": "IBLIM", "C": "IBCMP"}
 # reference diode R and sink S, dummies at the ends
 REFERENCE_ROW = ".RSSR."
 
-# logic devices: size, gate and drain, sources on the rails
+# logic devices: size, gate and drain (None on the rail), sources on the
+# rails
+# Each row is ordered so that no PDB riser runs beside one of PD, which
+# swings against it, except the inverter's own gate.
 LOGIC_NFETS = {
     "irefoff":       ("switch", "PD",      "IREF"),
     "tiaoff":        ("logic",  "PD",      "IBTIA"),
+    "releasena":     ("logic",  "PD",      "RELEASE"),
+    "releasenb":     ("logic",  "WAITING", "RELEASE"),
     "dacoff":        ("logic",  "WAITING", "IBDAC"),
     "limiteroff":    ("logic",  "WAITING", "IBLIM"),
     "comparatoroff": ("logic",  "WAITING", "IBCMP"),
-    "readyn":        ("ready",  "IBTIA",   "WAITING"),
     "pdinvn":        ("logic",  "PD",      "PDB"),
-    "releasena":     ("logic",  "PD",      "RELEASE"),
-    "releasenb":     ("logic",  "WAITING", "RELEASE"),
+    "pdbload":       ("load",   "PDB",     None),
+    "readyn":        ("ready",  "IBTIA",   "WAITING"),
 }
 LOGIC_PFETS = {
-    "gateoff":       ("switch", "PDB",     "PGATE"),
-    "readyp":        ("ready",  "PGATE",   "WAITING"),
-    "waithold":      ("logic",  "PDB",     "WAITING"),
-    "pdinvp":        ("logic",  "PD",      "PDB"),
+    "pdinvp":        ("inverter", "PD",      "PDB"),
+    "gateoff":       ("gateoff",  "PDB",     "PGATE"),
+    "readyp":        ("ready",    "PGATE",   "WAITING"),
 }
 
 
@@ -150,10 +157,16 @@ def devices(sizes):
                             sizes["bias_logic_length"]),
         "p_logic":   Device("pfet_01v8", "logic_pfet", sizes["bias_logic_pmos_width"],
                             sizes["bias_logic_length"]),
+        "p_inverter": Device("pfet_01v8", "inverter_pfet", sizes["bias_inverter_width"],
+                             sizes["bias_inverter_length"]),
+        "p_keeper":  Device("pfet_01v8", "keeper_pfet", sizes["bias_keeper_width"],
+                            sizes["bias_keeper_length"]),
         "n_switch":  Device("nfet_01v8", "switch_nfet", sizes["bias_switch_width"],
                             sizes["bias_switch_length"]),
-        "p_switch":  Device("pfet_01v8", "switch_pfet", sizes["bias_switch_width"],
-                            sizes["bias_switch_length"]),
+        "p_gateoff": Device("pfet_01v8", "gateoff_pfet", sizes["bias_switch_width"],
+                            sizes["bias_gateoff_length"]),
+        "n_load":    Device("nfet_01v8", "load_nfet", sizes["bias_load_width"],
+                            sizes["bias_load_length"]),
         "n_ready":   Device("nfet_01v8", "ready_nfet", sizes["bias_ready_nfet_width"],
                             sizes["tia_tail_length"]),
         "p_ready":   Device("pfet_01v8", "ready_pfet", sizes["bias_ready_pfet_width"],
@@ -356,9 +369,9 @@ def draw():
     # ------------------------------------------------------------------
 
     rows = {False: {"logic": kinds["n_logic"], "switch": kinds["n_switch"],
-                    "ready": kinds["n_ready"]},
-            True:  {"logic": kinds["p_logic"], "switch": kinds["p_switch"],
-                    "ready": kinds["p_ready"]}}
+                    "ready": kinds["n_ready"], "load": kinds["n_load"]},
+            True:  {"logic": kinds["p_logic"], "gateoff": kinds["p_gateoff"],
+                    "ready": kinds["p_ready"], "inverter": kinds["p_inverter"]}}
 
     def level(device):
         if device.pfet:
@@ -368,20 +381,44 @@ def draw():
     def gate_x(device, x):
         return x + centre(device.stripes[0]) - GATE_REACH
 
+    # Neighbours of unequal width have implants of unequal height, which
+    # are joined over their common height where they stand too close.
+    implants = {False: None, True: None}
+
+    def join_implant(device, x, y):
+        layer = "psdm" if device.pfet else "nsdm"
+        x0, y0, x1, y1 = box(kit.shapes_of(device.cell, layer)[0])
+        here = (x + x0, y + y0, x + x1, y + y1)
+        last = implants[device.pfet]
+        if last and here[0] - last[2] < IMPLANT_SPACE:
+            kit.rect(cell, layer, last[2] - IMPLANT, max(last[1], here[1]),
+                     here[0] + IMPLANT, min(last[3], here[3]))
+        implants[device.pfet] = here
+
     def logic(device, x, gate_net, drain_net):
         """The device at the first x where its risers clear those drawn
-        already. Returns the x where the next one may start."""
+        already, its drain on the rail when drain_net is None. Returns
+        the x where the next one may start."""
         y, rail = level(device)
         x += device.diffusion[0] - (gate_x(device, 0) - VIA_HALF)
-        while channel.clashes([
-                channel.span(gate_net, gate_x(device, x), y + middle(device.pad)),
-                channel.span(drain_net, x + centre(device.stripes[1]),
-                             y + middle(device.stripes[1]))]):
+
+        def risers(x):
+            spans = [channel.span(gate_net, gate_x(device, x), y + middle(device.pad))]
+            if drain_net:
+                spans.append(channel.span(drain_net, x + centre(device.stripes[1]),
+                                          y + middle(device.stripes[1])))
+            return spans
+
+        while channel.clashes(risers(x)):
             x += LOGIC_STEP
         unit = Placed(cell, device, x, y)
+        join_implant(device, x, y)
         to_rail(cell, unit.source, rail)
         gate(channel, cell, unit, gate_net)
-        channel.terminal(centre(unit.drain), middle(unit.drain), drain_net)
+        if drain_net:
+            channel.terminal(centre(unit.drain), middle(unit.drain), drain_net)
+        else:
+            to_rail(cell, unit.drain, rail)
         return x + device.diffusion[2] + LOGIC_SPACE
 
     logic_left = mirror_right + TAP_SPACE + TAP_WIDTH + LOGIC_GAP
@@ -412,6 +449,34 @@ def draw():
     link = middle(first.drain) + LINK_SHIFT
     li(cell, first.drain[0], link - LINK / 2, second.source[2], link + LINK / 2)
     channel.terminal(centre(second.drain), middle(second.drain) - LINK_SHIFT, "RELEASE")
+    p_next = x + drain_x + GATE_REACH + VIA_HALF
+
+    # WAITING keeper, limiter drain to switch source in li, limiter gate
+    # straight down to the VSS rail in met2
+    limiter, device = kinds["p_keeper"], kinds["p_logic"]
+    limiter_y, rail = level(limiter)
+    y, _ = level(device)
+    x = p_next + LOGIC_SPACE - limiter.stripes[0][0]
+    pitch = limiter.diffusion[2] - device.diffusion[0] + LOGIC_SPACE
+    drain_x = pitch + centre(device.stripes[1])
+    ground_x = centre(limiter.pad)
+    while channel.clashes([
+            ("VSS", kit.snap(x + ground_x), RAIL / 2, limiter_y + middle(limiter.pad)),
+            channel.span("RELEASE", x + drain_x + GATE_REACH, y + middle(device.pad)),
+            channel.span("WAITING", x + drain_x, y + middle(device.stripes[1]) - LINK_SHIFT)]):
+        x += LOGIC_STEP
+    first = Placed(cell, limiter, x, limiter_y)
+    second = Placed(cell, device, x + pitch, y)
+    implant(cell, device, "psdm", [first, second], y)
+    to_rail(cell, first.source, rail)
+    ground_y = middle(first.pad)
+    kit.via_stack(cell, x + ground_x, ground_y, "li", "met2")
+    kit.rect(cell, "met2", x + ground_x - WIRE / 2, RAIL / 2, x + ground_x + WIRE / 2, ground_y)
+    kit.via_stack(cell, x + ground_x, RAIL / 2, "met1", "met2")
+    gate(channel, cell, second, "RELEASE", side=1)
+    link = middle(first.drain)
+    li(cell, first.drain[0], link - LINK / 2, second.source[2], link + LINK / 2)
+    channel.terminal(centre(second.drain), middle(second.drain) - LINK_SHIFT, "WAITING")
     p_next = x + drain_x + GATE_REACH + VIA_HALF
 
     width = kit.snap(max(n_next, p_next) + LOGIC_GAP)

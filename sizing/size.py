@@ -94,11 +94,18 @@ def sizes(tables):
         ("bias_source_fingers",     4,     "8 um fingers"),
         ("bias_switch_width",       1,     "20 uA of IREF at under 20 mV"),
         ("bias_switch_length",      0.15,  "logic minimum"),
+        ("bias_gateoff_length",     2,     "its gate holds PDB low as PD falls"),
         ("bias_ready_pfet_width",   4,     "one eighth of a mirror, 2.5 uA"),
         ("bias_ready_nfet_width",   3,     "one quarter of the TIA diode, 5 uA"),
         ("bias_logic_nmos_width",   0.42,  "logic minimum"),
         ("bias_logic_pmos_width",   0.84,  "twice the nfet"),
         ("bias_logic_length",       0.15,  "logic minimum"),
+        ("bias_inverter_width",     0.42,  "PD inverter pfet, least charge into PDB as PD rises"),
+        ("bias_inverter_length",    0.25,  "off in power-down: 0.13 nA at ff and 105 C, 64 nA at 0.84 by 0.15"),
+        ("bias_keeper_width",       0.42,  "least width"),
+        ("bias_keeper_length",      16,    "keeper 0.7 uA, under a third of the readiness pfet"),
+        ("bias_load_width",         2,     "17 fF of gate on PDB"),
+        ("bias_load_length",        1,     "holds PDB high as PD rises"),
     ]
     limiter = [
         ("limiter_unit_width",         w(nfet, 1, 19.3, 10e-6, 1.0),

@@ -77,10 +77,17 @@ xpdinvn        PDB        PD       VSS        VSS  sky130_fd_pr__nfet_01v8   $ l
 + w={bias_logic_nmos_width} l={bias_logic_length} nf=1
 + ad={0.29*bias_logic_nmos_width} as={0.29*bias_logic_nmos_width}
 + pd={2*bias_logic_nmos_width+0.58} ps={2*bias_logic_nmos_width+0.58}
-xpdinvp        PDB        PD       VDD        VDD  sky130_fd_pr__pfet_01v8   $ logic minimum
-+ w={bias_logic_pmos_width} l={bias_logic_length} nf=1
-+ ad={0.29*bias_logic_pmos_width} as={0.29*bias_logic_pmos_width}
-+ pd={2*bias_logic_pmos_width+0.58} ps={2*bias_logic_pmos_width+0.58}
+xpdinvp        PDB        PD       VDD        VDD  sky130_fd_pr__pfet_01v8   $ narrow and long, leaks into PDB in power-down
++ w={bias_inverter_width} l={bias_inverter_length} nf=1
++ ad={0.29*bias_inverter_width} as={0.29*bias_inverter_width}
++ pd={2*bias_inverter_width+0.58} ps={2*bias_inverter_width+0.58}
+
+* PD's edge reaches PDB through the inverter and about 1.4 fF of wiring,
+* so PDB carries a gate of load that holds it within the rails.
+xpdbload       VSS        PDB      VSS        VSS  sky130_fd_pr__nfet_01v8   $ PDB load while PDB is high
++ w={bias_load_width} l={bias_load_length} nf=1
++ ad={0.29*bias_load_width} as={0.29*bias_load_width}
++ pd={2*bias_load_width+0.58} ps={2*bias_load_width+0.58}
 
 * The host's reference may stay on, so IREF goes to VSS in place of the
 * diode and the mirror gates go to VDD.
@@ -88,8 +95,8 @@ xirefoff       IREF       PD       VSS        VSS  sky130_fd_pr__nfet_01v8   $ t
 + w={bias_switch_width} l={bias_switch_length} nf=1
 + ad={0.29*bias_switch_width} as={0.29*bias_switch_width}
 + pd={2*bias_switch_width+0.58} ps={2*bias_switch_width+0.58}
-xgateoff       PGATE      PDB      VDD        VDD  sky130_fd_pr__pfet_01v8   $ mirrors off
-+ w={bias_switch_width} l={bias_switch_length} nf=1
+xgateoff       PGATE      PDB      VDD        VDD  sky130_fd_pr__pfet_01v8   $ mirrors off, long to load PDB
++ w={bias_switch_width} l={bias_gateoff_length} nf=1
 + ad={0.29*bias_switch_width} as={0.29*bias_switch_width}
 + pd={2*bias_switch_width+0.58} ps={2*bias_switch_width+0.58}
 
@@ -116,8 +123,10 @@ xcomparatoroff IBCMP      WAITING  VSS        VSS  sky130_fd_pr__nfet_01v8   $ l
 * ----------------------------------------------------------------------
 
 * RELEASE rises only once the TIA's diode takes more than half of its
-* mirror's current, so the input clamps stay shut while the tail current
-* returns. WAITING is held high through power-down.
+* mirror's current (60 % to 78 % over the corners, with the keeper), so
+* the input clamps stay shut while the tail current returns. The keeper
+* holds WAITING high from power-down until RELEASE rises, since both
+* readiness devices stay off until PGATE has fallen after PD.
 xreadyp        WAITING    PGATE    VDD        VDD  sky130_fd_pr__pfet_01v8   $ one eighth of a mirror
 + w={bias_ready_pfet_width} l={bias_source_length} nf=1
 + ad={0.29*bias_ready_pfet_width} as={0.29*bias_ready_pfet_width}
@@ -126,10 +135,14 @@ xreadyn        WAITING    IBTIA    VSS        VSS  sky130_fd_pr__nfet_01v8   $ o
 + w={bias_ready_nfet_width} l={tia_tail_length} nf=1
 + ad={0.29*bias_ready_nfet_width} as={0.29*bias_ready_nfet_width}
 + pd={2*bias_ready_nfet_width+0.58} ps={2*bias_ready_nfet_width+0.58}
-xwaithold      WAITING    PDB      VDD        VDD  sky130_fd_pr__pfet_01v8   $ high through power-down
+xwaitswitch    WAITING    RELEASE  KEEPMID    VDD  sky130_fd_pr__pfet_01v8   $ keeper on until RELEASE rises
 + w={bias_logic_pmos_width} l={bias_logic_length} nf=1
 + ad={0.29*bias_logic_pmos_width} as={0.29*bias_logic_pmos_width}
 + pd={2*bias_logic_pmos_width+0.58} ps={2*bias_logic_pmos_width+0.58}
+xwaitlimit     KEEPMID    VSS      VDD        VDD  sky130_fd_pr__pfet_01v8   $ keeper current, readyn still wins
++ w={bias_keeper_width} l={bias_keeper_length} nf=1
++ ad={0.29*bias_keeper_width} as={0.29*bias_keeper_width}
++ pd={2*bias_keeper_width+0.58} ps={2*bias_keeper_width+0.58}
 
 * RELEASE is NOR of PD and WAITING
 xreleasena     RELEASE    PD       VSS        VSS  sky130_fd_pr__nfet_01v8   $ logic minimum

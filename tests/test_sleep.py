@@ -7,7 +7,8 @@ import numpy as np
 import pytest
 
 from measure.ac import MeasureError
-from measure.sleep import excursion, mean_current, settled_after
+from measure.raw import Plot
+from measure.sleep import excursion, macro_nets, mean_current, rail_excursion, settled_after
 
 TIME = np.linspace(0, 1e-6, 1001)
 SUPPLY = np.full(TIME.size, 1.8)
@@ -58,6 +59,68 @@ def test_excursion_fails_on_bad_input():
 
 
 # ----------------------------------------------------------------------
+# Every net of the macro
+# ----------------------------------------------------------------------
+
+PINS = ("inp", "inn", "pd")
+
+
+def record(waves, supply=SUPPLY):
+    """A transient plot as the raw reader returns it, with a bench source
+    node, a device-internal node and a current beside the macro's nets."""
+    data = {"time": TIME, "v(vdd)": supply,
+            "v(powerdown)": np.full(TIME.size, 2.4),
+            "v(m.xdut.xbias.x3.msky130_fd_pr__nfet_01v8#dbody)": np.full(TIME.size, -0.4),
+            "i(vdd)": np.full(TIME.size, -1.0)}
+    for name in PINS:
+        data[f"v({name})"] = np.full(TIME.size, 0.9)
+    data.update({f"v({name})": wave for name, wave in waves.items()})
+    if supply is None:
+        del data["v(vdd)"]
+    return Plot("sleep", "Transient Analysis", False, list(data), TIME.size, data)
+
+
+def test_macro_nets_keep_pins_and_inner_nodes_only():
+    plot = record({"xdut.xbias.waiting": np.full(TIME.size, 1.8)})
+    assert sorted(macro_nets(plot.names, PINS, "xdut")) == [
+        "v(inn)", "v(inp)", "v(pd)", "v(xdut.xbias.waiting)"]
+
+
+def test_rail_excursion_above_the_supply_inside_a_block():
+    plot = record({"xdut.xbias.waiting": 1.0 + bump(0.94, 500e-9),
+                   "xdut.xcore.tail": 0.3 - bump(0.36, 300e-9)})
+    worst, net = rail_excursion(plot, PINS, "xdut")
+    assert worst == pytest.approx(0.14, abs=1e-4)
+    assert net == "xdut.xbias.waiting"
+
+
+def test_rail_excursion_below_ground_on_a_pin():
+    plot = record({"inp": 0.3 - bump(0.42, 300e-9),
+                   "xdut.xbias.waiting": 1.0 + bump(0.85, 500e-9)})
+    worst, net = rail_excursion(plot, PINS, "xdut")
+    assert worst == pytest.approx(0.12, abs=1e-4)
+    assert net == "inp"
+
+
+@pytest.mark.parametrize("order", [("xdut.a", "xdut.b"), ("xdut.b", "xdut.a")])
+def test_rail_excursion_worst_in_either_order(order):
+    levels = {"xdut.a": 1.83, "xdut.b": -0.07}
+    plot = record({name: np.full(TIME.size, levels[name]) for name in order})
+    worst, net = rail_excursion(plot, PINS, "xdut")
+    assert net == "xdut.b"
+    assert worst == pytest.approx(0.07)
+
+
+def test_rail_excursion_fails_without_supply_or_pin():
+    with pytest.raises(MeasureError, match="no VDD"):
+        rail_excursion(record({"xdut.a": np.full(TIME.size, 1.0)}, supply=None),
+                       PINS, "xdut")
+    plot = record({"xdut.a": np.full(TIME.size, 1.0)})
+    with pytest.raises(MeasureError, match="no pin cmp"):
+        rail_excursion(plot, PINS + ("cmp",), "xdut")
+
+
+# ----------------------------------------------------------------------
 # Wake-up
 # ----------------------------------------------------------------------
 
@@ -79,6 +142,19 @@ def test_settled_after_takes_the_slowest(order):
     targets = {name: 0.7 for name in order}
     settled = settled_after(TIME, waves, targets, 100e-9, 5e-3)
     assert settled - 100e-9 == pytest.approx(60e-9 * np.log(140), abs=2e-9)
+
+
+def test_settled_within_a_window_that_ends_before_sleep():
+    # the receiver sleeps again at 800 ns, which the window leaves out
+    wave = settling(1.0, 200e-9, 50e-9) * (TIME < 800e-9)
+    settled = settled_after(TIME, {"ibdac": wave}, {"ibdac": 1.0}, 200e-9, 5e-3, 790e-9)
+    assert settled - 200e-9 == pytest.approx(50e-9 * np.log(200), abs=2e-9)
+    with pytest.raises(MeasureError, match="not settled"):
+        settled_after(TIME, {"ibdac": wave}, {"ibdac": 1.0}, 200e-9, 5e-3)
+    with pytest.raises(MeasureError, match="not settled"):
+        settled_after(TIME, {"ibdac": wave}, {"ibdac": 1.0}, 200e-9, 5e-3, 300e-9)
+    with pytest.raises(MeasureError, match="does not cover the end"):
+        settled_after(TIME, {"ibdac": wave}, {"ibdac": 1.0}, 200e-9, 5e-3, 2e-6)
 
 
 def test_unsettled_or_unknown_node_fails():
