@@ -24,9 +24,9 @@ PYTHON  := $(VENV)/bin/python
 # signoff's post scripts call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all tables size rtl stimulus gds layout model imbalance sim cal mismatch crossed logic flow datasheet unit signoff test tools venv clean
+.PHONY: all tables size rtl stimulus gds layout model imbalance sim cal mismatch crossed crosstalk logic flow datasheet unit signoff test tools venv clean
 
-all: $(BUILD)/size/sizes.spice rtl $(BUILD)/stimulus/prbs7.spice gds $(MODEL)
+all: $(BUILD)/size/sizes.spice rtl $(BUILD)/stimulus/prbs7.spice $(BUILD)/stimulus/prbs7_dual.spice gds $(MODEL)
 
 # ----------------------------------------------------------------------
 # Tools and Python environment
@@ -73,10 +73,15 @@ rtl: tools
 
 stimulus: venv
 	$(PYTHON) -m measure.prbs bench/prbs7.spice
+	$(PYTHON) -m measure.prbs bench/prbs7_dual.spice --start 40 --channel B
 
 $(BUILD)/stimulus/prbs7.spice: measure/prbs.py | venv
 	mkdir -p $(dir $@)
 	$(PYTHON) -m measure.prbs $@
+
+$(BUILD)/stimulus/prbs7_dual.spice: measure/prbs.py | venv
+	mkdir -p $(dir $@)
+	$(PYTHON) -m measure.prbs $@ --start 40 --channel B
 
 # ----------------------------------------------------------------------
 # Layout
@@ -92,8 +97,9 @@ layout: gds
 	@for block in $(BLOCKS); do \
 	  $(SIGNOFF) run signoff/$$block.toml --only drc,lvs,pex || exit 1; \
 	done
+	@mkdir -p $(BUILD)/layout
 	@for block in $(BLOCKS); do \
-	  $(PYTHON) -m layout.plot --cell $$block $(BUILD)/gds/$$block.gds doc/$${block}_layout.png || exit 1; \
+	  $(PYTHON) -m layout.plot --cell $$block $(BUILD)/gds/$$block.gds $(BUILD)/layout/$${block}_layout.png || exit 1; \
 	done
 
 # ----------------------------------------------------------------------
@@ -125,6 +131,10 @@ mismatch: all venv
 
 crossed: all venv
 	$(PYTHON) -m measure.crossed
+
+# The long two-channel records, outside CI, into measure/records/crosstalk.csv
+crosstalk: all venv
+	$(PYTHON) -m measure.crosstalk
 
 # ----------------------------------------------------------------------
 # Logic bench and flow

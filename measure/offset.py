@@ -128,6 +128,25 @@ def first_rise(time, values, threshold, after=0.0):
 # Search benches
 # ----------------------------------------------------------------------
 
+class Channel(NamedTuple):
+    """Vector names of one channel's ramp, code and output."""
+    added_p: str
+    added_n: str
+    code:    str
+    outp:    str
+    outn:    str
+
+
+SINGLE = Channel("i(vaddp)", "i(vaddn)", "code{bit}", "outp", "outn")
+
+
+def channel(letter):
+    """Names of channel A or B in the two-channel benches."""
+    suffix = letter.lower()
+    return Channel(f"i(vaddp_{suffix})", f"i(vaddn_{suffix})",
+                   f"code_{suffix}{{bit}}", f"outp_{suffix}", f"outn_{suffix}")
+
+
 class RampReading(NamedTuple):
     added:    np.ndarray
     begin:    float
@@ -146,7 +165,7 @@ def falling_residual(time, values, added, begin, end):
     return -value, beyond
 
 
-def ramp_reading(record, half, after, what):
+def ramp_reading(record, half, after, what, names=SINGLE):
     """Added-current ramp of a search bench, the code held and the residual.
 
     The ramp rises from its lowest current to its highest and falls back.
@@ -156,20 +175,31 @@ def ramp_reading(record, half, after, what):
     end of the search, which is named in the error.
     """
     time = record.scale.real
-    added = (record["i(vaddp)"] - record["i(vaddn)"]).real
-    first = int(np.argmin(added))
-    top = int(np.argmax(added))
-    last = top + int(np.argmin(added[top:]))
+    added = (record[names.added_p] - record[names.added_n]).real
+    # ends within a millionth of the span, so rounding cannot reorder them
+    low, high = added.min(), added.max()
+    tolerance = 1e-6 * (high - low)
+    first = int(np.argmax(added <= low + tolerance))
+    top = int(np.argmax(added >= high - tolerance))
+    last = top + int(np.argmax(added[top:] <= low + tolerance))
     begin, peak, end = time[first], time[top], time[last]
     if not after < begin:
         raise MeasureError(f"the ramp does not follow the {what}")
     if not begin < peak < end:
         raise MeasureError("the ramp does not rise and fall back")
-    levels = [np.interp(begin, time, record[f"code{bit}"].real)
+    levels = [np.interp(begin, time, record[names.code.format(bit=bit)].real)
               for bit in range(7)]
-    output = (record["outp"] - record["outn"]).real
+    output = (record[names.outp] - record[names.outn]).real
     rising, rising_beyond = residual_or_bound(time, output, added, begin, peak)
     falling, falling_beyond = falling_residual(time, output, added, peak, end)
     return RampReading(added, begin, peak, end, code_from_levels(levels, half),
                        (rising + falling) / 2, rising_beyond or falling_beyond,
                        (rising - falling) / 2)
+
+
+def larger_residual(residuals):
+    """Magnitude of the largest of the channels' signed residuals."""
+    residuals = np.asarray(residuals, dtype=float)
+    if residuals.size == 0 or not np.all(np.isfinite(residuals)):
+        raise MeasureError("residuals must be finite numbers, one a channel")
+    return float(np.abs(residuals).max())

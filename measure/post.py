@@ -10,9 +10,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ac, eye, noise, offset, prbs, sleep
+from . import ac, coupling, eye, noise, offset, prbs, sleep
 from .ac import MeasureError
 from .raw import RawFileError, find_plot, read_raw
+
+BENCH        = Path(__file__).resolve().parent.parent / "bench"
 
 MID_BAND     = 10e6
 NOISE_LIMIT  = 300e6
@@ -99,9 +101,8 @@ def powerup(folder):
 # Power-down
 # ----------------------------------------------------------------------
 
-RAIL_NODES = ("inp", "inn", "iref", "xdut.tiap", "xdut.tian", "xdut.ibtia",
-              "xdut.ibdac", "xdut.iblim", "xdut.ibcmp", "xdut.xbias.pgate",
-              "outp", "outn")
+MACRO_PINS = ("inp", "inn", "iref", "clk", "pd", "code0", "code1", "code2",
+              "code3", "code4", "code5", "code6", "cmp", "outp", "outn")
 
 
 def sleep_bench(folder):
@@ -109,16 +110,18 @@ def sleep_bench(folder):
     record = plot_of(folder, "sleep.raw", "Transient")
     time = record.scale.real
     supply = record["vdd"].real
-    worst, _ = sleep.excursion(time, supply, {net: record[net].real for net in RAIL_NODES})
+    worst, net = sleep.rail_excursion(record, MACRO_PINS, "xdut")
     inputs, _ = sleep.excursion(time, supply, {net: record[net].real for net in ("inp", "inn")})
     show("excursion_mv", worst * 1e3)
+    print(f"excursion_net: {net}")
     show("input_excursion_mv", inputs * 1e3)
 
+    # The run starts asleep, wakes, and sleeps again after the window.
     half = supply.max() / 2
-    asleep = offset.first_rise(time, record["pd"].real, half)
-    awake = offset.first_rise(time, -record["pd"].real, -half, asleep)
+    awake = offset.first_rise(time, -record["pd"].real, -half)
+    asleep = offset.first_rise(time, record["pd"].real, half, awake)
     waves = {net: record[net].real for net in targets}
-    settled = sleep.settled_after(time, waves, targets, awake, SETTLE_BAND)
+    settled = sleep.settled_after(time, waves, targets, awake, SETTLE_BAND, asleep)
     show("wakeup_ns", (settled - awake) * 1e9)
 
 
@@ -169,21 +172,84 @@ def cal(folder):
     show("cal_range", int(np.interp(reading.begin, time, record["cal_range"].real) > half))
 
 
+def data_eye(time, output, stimulus):
+    result = eye.eye(time, output, stimulus.bits, stimulus.start,
+                     stimulus.period, 3 * stimulus.period)
+    show("eye_mv", result.height * 1e3)
+    show("errors", result.errors)
+    show("eye_phase_ns", result.phase * 1e9)
+    end = stimulus.start + len(stimulus.bits) * stimulus.period
+    return (time >= stimulus.start) & (time <= end)
+
+
+def mean_supply(time, record, window):
+    supply = -record["i(vdd)"].real
+    mean = np.trapezoid(supply[window], time[window]) / np.ptp(time[window])
+    show("idd_ma", mean * 1e3)
+
+
 def prbs_bench(folder):
     record = plot_of(folder, "prbs.raw", "Transient")
     time = record.scale.real
     output = (record["outp"] - record["outn"]).real
-    bits = prbs.prbs7(prbs.BITS)
-    result = eye.eye(time, output, bits, prbs.START, prbs.PERIOD,
-                     3 * prbs.PERIOD)
-    show("eye_mv", result.height * 1e3)
-    show("errors", result.errors)
-    show("eye_phase_ns", result.phase * 1e9)
-    window = (time >= prbs.START) & (time <= prbs.START + prbs.BITS * prbs.PERIOD)
-    supply = -record["i(vdd)"].real
-    mean = np.trapezoid(supply[window], time[window]) / np.ptp(time[window])
-    show("idd_ma", mean * 1e3)
+    window = data_eye(time, output, prbs.stimulus_of_run(BENCH / "prbs.spice", folder))
+    mean_supply(time, record, window)
     show("limited_swing_mv", (output[window].max() - output[window].min()) / 2 * 1e3)
+
+
+# ----------------------------------------------------------------------
+# Two channels
+# ----------------------------------------------------------------------
+
+def search_of(record, letter, half):
+    """Enable and end of one channel's search, and its ramp reading."""
+    time = record.scale.real
+    enable = offset.first_rise(time, record[f"cal_en_{letter}"].real, half)
+    done = offset.first_rise(time, record[f"cal_done_{letter}"].real, half, enable)
+    reading = offset.ramp_reading(record, half, done,
+                                  f"search of channel {letter.upper()}",
+                                  offset.channel(letter))
+    show(f"code_{letter}", reading.code)
+    show(f"residual_{letter}_ua", abs(reading.residual) * 1e6)
+    show(f"residual_signed_{letter}_ua", reading.residual * 1e6)
+    show(f"residual_beyond_ramp_{letter}", int(reading.beyond))
+    return enable, done, reading
+
+
+def dual_cal(folder):
+    record = plot_of(folder, "dual_cal.raw", "Transient")
+    half = _half_supply(record, "cal_en_a")
+    _, done_a, reading_a = search_of(record, "a", half)
+    enable_b, done_b, reading_b = search_of(record, "b", half)
+    if not done_a < done_b:
+        raise MeasureError("channel B's search does not end after channel A's")
+    show("residual_ua", offset.larger_residual([reading_a.residual,
+                                                reading_b.residual]) * 1e6)
+    show("cal_time_ns", (done_b - enable_b) * 1e9)
+
+
+# A's decisions at rest are the falling CLK edges after its search and
+# before its ramp moves. coupling_ua is the largest deviation of A's
+# output at those instants from their mean, referred to A's input by the
+# slope of A's own ramp near its crossing.
+def dual(folder):
+    record = plot_of(folder, "dual.raw", "Transient")
+    time = record.scale.real
+    output_b = (record["outp_b"] - record["outn_b"]).real
+    window = data_eye(time, output_b, prbs.stimulus_of_run(BENCH / "dual.spice", folder))
+    mean_supply(time, record, window)
+
+    half = _half_supply(record, "cal_en_a")
+    enable, done, reading = search_of(record, "a", half)
+    show("cal_time_ns", (done - enable) * 1e9)
+    show("residual_ua", abs(reading.residual) * 1e6)
+    output_a = (record["outp_a"] - record["outn_a"]).real
+    rest = coupling.falling_edges(time, record["clk"].real, half, done,
+                                  coupling.ramp_moves(time, reading.added))
+    slope = coupling.reading_slope(time, output_a, reading)
+    show("rest_decisions", rest.size)
+    show("slope_mv_per_ua", slope * 1e-3)
+    show("coupling_ua", coupling.coupling(time, output_a, rest, slope) * 1e6)
 
 
 BENCHES = {
@@ -195,6 +261,8 @@ BENCHES = {
     "sleep_current": sleep_current,
     "cal":           cal,
     "prbs":          prbs_bench,
+    "dual_cal":      dual_cal,
+    "dual":          dual,
 }
 
 

@@ -8,11 +8,13 @@ import shutil
 import subprocess
 import sys
 from pathlib import Path
+from time import monotonic
 
 from . import eye, prbs
 from .raw import find_plot, read_raw
 
 CONFIG = "signoff/cielinkrx.toml"
+BENCH  = Path(__file__).resolve().parent.parent / "bench"
 
 # process and temperature of each corner of the specification
 CORNERS = {
@@ -50,18 +52,19 @@ def eye_plot(raw, png, title):
     record = find_plot(read_raw(raw), "Transient")
     time = record.scale.real
     output = (record["outp"] - record["outn"]).real
-    bits = prbs.prbs7(prbs.BITS)
-    result = eye.eye(time, output, bits, prbs.START, prbs.PERIOD,
-                     3 * prbs.PERIOD)
+    stimulus = prbs.stimulus_of_run(BENCH / "prbs.spice", Path(raw).parent)
+    period = stimulus.period
+    result = eye.eye(time, output, stimulus.bits, stimulus.start, period,
+                     3 * period)
     figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
-    span = 2 * prbs.PERIOD
-    first = prbs.START + result.phase - prbs.PERIOD
-    for k in range(1, prbs.BITS - 1):
-        begin = first + k * prbs.PERIOD
+    span = 2 * period
+    first = stimulus.start + result.phase - period
+    for k in range(1, len(stimulus.bits) - 1):
+        begin = first + k * period
         pick = (time >= begin) & (time <= begin + span)
         axes.plot((time[pick] - begin) * 1e9, output[pick] * 1e3,
                   color="tab:blue", linewidth=0.4, alpha=0.5)
-    axes.axvline(prbs.PERIOD * 1e9, color="grey", linewidth=0.6)
+    axes.axvline(period * 1e9, color="grey", linewidth=0.6)
     axes.set_xlabel("time in two bits (ns)")
     axes.set_ylabel("OUTP - OUTN (mV)")
     axes.set_title(title, fontsize=9)
@@ -74,9 +77,14 @@ def eye_plot(raw, png, title):
 def sim(args):
     name = corner_name(args.corner, args.temp)
     out = Path("build/sim") / name
-    signoff("cal", "prbs", "--corner", name, "--samples", "0",
-            "--out", str(out))
-    raws = sorted(out.glob("spec/prbs/**/prbs.raw"))
+    for bench in ("cal", "prbs"):
+        print(f"== {bench} at {name}: started", flush=True)
+        start = monotonic()
+        signoff(bench, "--corner", name, "--samples", "0",
+                "--out", str(out / bench))
+        print(f"== {bench} at {name}: ended after {monotonic() - start:.0f} s",
+              flush=True)
+    raws = sorted(out.glob("prbs/spec/prbs/**/prbs.raw"))
     if not raws:
         raise SystemExit(f"error: no prbs.raw under {out}")
     png = out / f"eye_{name}.png"

@@ -7,9 +7,10 @@ import numpy as np
 import pytest
 
 from measure.ac import MeasureError
-from measure.offset import (code_from_levels, crossing_current,
-                            crossing_time, first_rise, offset_before,
-                            ramp_reading, residual_or_bound, settled_high)
+from measure.offset import (channel, code_from_levels, crossing_current,
+                            crossing_time, first_rise, larger_residual,
+                            offset_before, ramp_reading, residual_or_bound,
+                            settled_high)
 
 BEGIN, END = 1e-6, 2e-6
 
@@ -193,3 +194,41 @@ def test_ramp_that_never_falls_back_fails():
 def test_ramp_before_the_search_ends_fails():
     with pytest.raises(MeasureError, match="does not follow the search"):
         ramp_reading(triangle_record(0.5, 2e-9), 0.9, 800e-9, "search")
+
+
+# ----------------------------------------------------------------------
+# Two channels
+# ----------------------------------------------------------------------
+
+def renamed(record, letter):
+    """The same record under one channel's names of the two-channel benches."""
+    names = {"i(vaddp)": f"i(vaddp_{letter})", "i(vaddn)": f"i(vaddn_{letter})",
+             "outp": f"outp_{letter}", "outn": f"outn_{letter}"}
+    names.update({f"code{bit}": f"code_{letter}{bit}" for bit in range(7)})
+    return Record(record.scale, {names[name]: values
+                                 for name, values in record.vectors.items()})
+
+
+def test_channel_names_read_their_own_ramp():
+    vectors = renamed(triangle_record(0.6, 2e-9, code=77), "a").vectors
+    vectors.update(renamed(triangle_record(-1.1, 2e-9, code=51), "b").vectors)
+    record = Record(triangle_record(0.0, 0.0).scale, vectors)
+    a = ramp_reading(record, 0.9, 500e-9, "search", channel("a"))
+    b = ramp_reading(record, 0.9, 500e-9, "search", channel("B"))
+    assert (a.code, b.code) == (77, 51)
+    assert a.residual == pytest.approx(-0.6e-6, abs=3e-9)
+    assert b.residual == pytest.approx(1.1e-6, abs=3e-9)
+    with pytest.raises(KeyError):
+        ramp_reading(record, 0.9, 500e-9, "search")
+
+
+@pytest.mark.parametrize("residuals", [[0.4e-6, -1.3e-6], [-1.3e-6, 0.4e-6]])
+def test_larger_residual_both_orders(residuals):
+    assert larger_residual(residuals) == pytest.approx(1.3e-6)
+
+
+def test_larger_residual_fails_on_bad_input():
+    with pytest.raises(MeasureError):
+        larger_residual([])
+    with pytest.raises(MeasureError):
+        larger_residual([0.4e-6, float("nan")])
