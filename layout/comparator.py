@@ -67,6 +67,7 @@ DRIVER_X      = 6.3
 BUFFER_X      = 7.7
 OUTPUT_X      = 9.1
 CLOCK_RISER_X = 1.3
+CLOCK_CAP_X   = -11.3   # CLKMID capacitor, in the pfet row left of the buffers
 ROW_TRACK     = 0.9     # pfet row edge to the clock gate's tracks
 CROSS_JOG     = 0.5
 DRIVE_JOG     = 0.7
@@ -272,6 +273,11 @@ def draw():
                                             logic_length),
                      w=sizes["comparator_clock_pmos_width"] / 2, l=logic_length, nf=1,
                      topc=1, botc=0, viagate=0)
+
+    clock_cap = device("pfet_01v8", kit.size_name("clock_cap", sizes["comparator_clock_cap_width"],
+                                              sizes["comparator_clock_cap_length"]),
+                       w=sizes["comparator_clock_cap_width"], l=sizes["comparator_clock_cap_length"],
+                       nf=1, topc=1, botc=0, viagate=0)
 
     # ------------------------------------------------------------------
     # Bottom VSS rail and bias mirror
@@ -658,6 +664,17 @@ def draw():
     vwire(cell, "met3", CLOCK_RISER_X, L1, height, RISER)
     port("CLK", "met3", -CLOCK_RISER_X - RISER / 2, height - RAIL, -CLOCK_RISER_X + RISER / 2, height)
     port("PD", "met3", CLOCK_RISER_X - RISER / 2, height - RAIL, CLOCK_RISER_X + RISER / 2, height)
+
+    # CLKMID capacitor, plates to VDD, gate out along the CLKMID track
+    cap = pfet(clock_cap, CLOCK_CAP_X, False)
+    well_boxes += cap.boxes("nwell")
+    for x in cap.stripes():
+        rails_to(cap, x, False)
+    cap_pad = cap.pads()[0]
+    cap_gate_y = (cap_pad[1] + cap_pad[3]) / 2
+    stack(cell, CLOCK_CAP_X, cap_gate_y, "li", "met2")
+    vwire(cell, "met2", CLOCK_CAP_X, p_row_bottom + ROW_TRACK, cap_gate_y)
+    hwire(cell, "met2", CLOCK_CAP_X, -NOR_X[1] + stripe, p_row_bottom + ROW_TRACK)
 
     # SR latch: HOLD from the left NAND, HOLDB from the right
     for sign in (-1, 1):

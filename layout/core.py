@@ -29,7 +29,7 @@ PORT          = 0.6     # square of metal under a port label
 # VSS must stay the lowest track, because its array pin sits between the
 # switch column's bit pins and its riser must end below their tracks.
 CHANNEL = ["VSS", "IBIAS", "sum_p", "bit1", "bit2", "bit3", "bit4", "bit5",
-           "bit6", "pullup_gate", "bit0", "cascode_gate", "spare", "sum_n"]
+           "bit6", "bit0", "cascode_gate", "spare", "sum_n"]
 
 
 def centre_x(box):
@@ -113,8 +113,6 @@ def draw_dac(cell):
         x_lower = centre_x(lower)
         riser(cell, x_lower, lower[1], y)
         kit.via_stack(cell, x_lower, y, "met2", "met3")
-        if net == "IBIAS":
-            continue
         target = min((box for layer, box in upper[net] if layer == "met2"),
                      key=lambda box: box[1])
         x_upper = centre_x(target)

@@ -42,10 +42,10 @@ QUARTER = [
     "6R", "R6", "35",
     "6R", "R6", "54",
     "6R", "R6", "45",
-    "6R", "R6", "5U",
+    "6R", "R6", "5.",
     "6R", "R6", "25",
 ]
-CENTRE = ["10CN", "PUS1"]
+CENTRE = ["10CN", "P.S1"]
 DUMMY  = "."
 
 # drain and gate net of each letter
@@ -61,7 +61,6 @@ GROUPS = {
     "P": ("sum_p",        "IBIAS"),
     "N": ("sum_n",        "IBIAS"),
     "R": ("IBIAS",        "IBIAS"),
-    "U": ("pullup_gate",  "IBIAS"),
     "C": ("cascode_gate", "cascode_gate"),
 }
 
@@ -79,7 +78,6 @@ SLOTS = {
     "spare":        6,
     "sum_p":        7,
     "sum_n":        7,
-    "pullup_gate":  7,
 }
 SLOT_COUNT = 8
 
@@ -96,8 +94,7 @@ def assignment():
 def check_counts(grid, sizes):
     wanted = {str(k): 2 ** k for k in range(7)}
     wanted.update({"S": 1, "P": 1, "N": 1, "C": 1,
-                   "R": round(sizes["dac_reference_units"]),
-                   "U": round(sizes["dac_cascode_bias_units"])})
+                   "R": round(sizes["dac_reference_units"])})
     drawn = {letter: "".join(grid).count(letter) for letter in wanted}
     if drawn != wanted:
         raise RuntimeError(f"unit map holds {drawn}, sizes ask for {wanted}")

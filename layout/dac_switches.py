@@ -20,7 +20,8 @@ BARE  = dict(guard=0, full_metal=0, viasrc=0, viadrn=0, viagate=0)
 # rows, bottom to top: spare, bit0 ... bit6
 FIRST_ROW     = 1.6
 ROW_PITCH     = 2.0
-PULLUP_RISE   = 2.2     # top row to the pull-up pair
+SINK_RISE     = 2.2     # top row to the pull-up sink
+PULLUP_RISE   = 2.4     # pull-up sink to the pull-up pair
 CASCODE_RISE  = 2.7     # pull-up pair to the cascodes
 
 # across, from the centre line outwards
@@ -58,7 +59,7 @@ METAL_SPACE   = 0.14
 IMPLANT       = 0.125
 
 # bottom tracks, left to right, between the sum buses
-TRACKS = ["pullup_gate", *[f"bit{k}" for k in range(BITS)], "spare", "cascode_gate"]
+TRACKS = ["IBIAS", *[f"bit{k}" for k in range(BITS)], "spare", "cascode_gate"]
 
 
 # ----------------------------------------------------------------------
@@ -97,6 +98,12 @@ def cascode():
 def pullup():
     return kit.device("pfet_01v8", "dac_switches_pullup",
                       w=SIZES["dac_pullup_width"], l=SIZES["dac_pullup_length"],
+                      topc=1, botc=0, **BARE)
+
+
+def pullup_sink():
+    return kit.device("nfet_01v8", "dac_switches_pullup_sink",
+                      w=SIZES["dac_pullup_sink_width"], l=SIZES["dac_pullup_sink_length"],
                       topc=1, botc=0, **BARE)
 
 
@@ -211,8 +218,12 @@ def draw():
 
     # up
     rows = [FIRST_ROW + r * ROW_PITCH for r in range(BITS + 1)]
-    pullup_y = rows[-1] + PULLUP_RISE
+    sink_y = rows[-1] + SINK_RISE
+    pullup_y = sink_y + PULLUP_RISE
     cascode_y = pullup_y + CASCODE_RISE
+    sink = pullup_sink()
+    sink_pad = pads(sink, True)[0]
+    sink_gate_y = kit.snap(sink_y + (sink_pad[1] + sink_pad[3]) / 2)
     cascode_cell = cascode()
     cascode_pad = pads(cascode_cell, False)
     cascode_strap = cascode_y + (cascode_pad[0][1] + cascode_pad[0][3]) / 2
@@ -342,7 +353,7 @@ def draw():
 
     ends = {f"bit{k}": rows[k + 1] - strap for k in range(BITS)}
     ends["spare"] = rows[0] - strap
-    ends["pullup_gate"] = pullup_y
+    ends["IBIAS"] = sink_gate_y
     ends["cascode_gate"] = cascode_strap
     for net, x in track_x.items():
         if net.startswith("bit") or net == "spare":
@@ -356,6 +367,18 @@ def draw():
         label(net, "met2", x - WIRE / 2, 0, x + WIRE / 2, PIN_LENGTH)
 
     # ------------------------------------------------------------------
+    # Pull-up sink, pullup_gate left and source right to the VSS column
+    # ------------------------------------------------------------------
+
+    full.place(sink, 0, sink_y)
+    sink_left, sink_right = shifted(columns(sink), 0, sink_y)
+    full.contact(sink_left, sink_left[1], pullup_y + VIA_PAD)
+    full.contact(sink_right, sink_right[1], sink_right[3])
+    strap_y = (sink_right[1] + sink_right[3]) / 2
+    full.rect("met1", centre(sink_right) - COLUMN / 2, strap_y - VIA_PAD, tap[1], strap_y + VIA_PAD)
+    kit.via_stack(cell, track_x["IBIAS"], sink_gate_y, "li", "met2")
+
+    # ------------------------------------------------------------------
     # Pull-up pair, diode left and source right, sources on the centre line
     # ------------------------------------------------------------------
 
@@ -366,11 +389,15 @@ def draw():
     for sign, half in halves.items():
         half.place(pair, PULLUP_OFFSET, pullup_y)
         half.rect("li", 0, source[1], source[2], source[3])
-        track = abs(track_x["pullup_gate" if sign < 0 else "cascode_gate"] - half_width)
         high = pad[3] + MCON_END - MCON / 2 if sign < 0 else pullup_y + VIA_PAD
         half.contact(drain, pullup_y - VIA_PAD, high)
-        half.rect("met1", track - VIA_PAD, pullup_y - VIA_PAD, centre(drain) + COLUMN / 2, pullup_y + VIA_PAD)
-        half.stack(track, pullup_y, "met1", "met2")
+        if sign < 0:
+            half.rect("met1", centre(drain) - COLUMN / 2, pullup_y - VIA_PAD,
+                      -centre(sink_left) + COLUMN / 2, pullup_y + VIA_PAD)
+        else:
+            track = abs(track_x["cascode_gate"] - half_width)
+            half.rect("met1", track - VIA_PAD, pullup_y - VIA_PAD, centre(drain) + COLUMN / 2, pullup_y + VIA_PAD)
+            half.stack(track, pullup_y, "met1", "met2")
     diode = halves[-1]
     diode.rect("li", -pad[2], pad[1], drain[2], pad[3])
     c = centre(drain)

@@ -34,6 +34,7 @@ NEXT_ROW      = 7.05
 ROW_UNITS     = 21
 BIAS_EDGE     = -3.5    # IBIAS riser, in unit pitches from the centre line
 FIRST_EDGE    = 2.5     # first-tail risers, in unit pitches
+TAIL_CAP_X    = 9.5     # TAIL1 capacitor, right of the first pair
 
 # Units from the centre unit outwards, the same on both sides: 1 and 2 are
 # the first and second tails, d the diode, and x fills the row with dummies.
@@ -324,6 +325,12 @@ def draw():
         return kit.device("nfet_01v8_lvt", kit.size_name(f"limiter_{stage}_pair", width, length),
                           w=width, l=length, nf=1, guard=0, topc=1, botc=0, viagate=0)
 
+    def tail_cap():
+        width = sizes["limiter_tail_cap_width"]
+        length = sizes["limiter_tail_cap_length"]
+        return kit.device("nfet_01v8", kit.size_name("limiter_tail_cap", width, length),
+                          w=width, l=length, nf=1, guard=0, topc=1, botc=0, viagate=0)
+
     def strip(stage):
         length = sizes[f"limiter_{stage}_load_length"]
         return kit.device("res_high_po_1p41",
@@ -348,6 +355,20 @@ def draw():
         riser(cell, "met3", x, buses[0][0], first_tail)
         via(cell, x, first_tail, "met2", "met3")
     riser(cell, "met3", BIAS_EDGE * pitch, 0, bar)
+
+    # TAIL1 capacitor upside down, its gate pad on the TAIL1 run and its
+    # plates down to the VSS strap
+    cap = tail_cap()
+    cap_diff = kit.extent(cap, "diff")
+    cap_pad = pads(cap, cap_diff[3])[0]
+    cap_y = first_tail + (cap_pad[0][1] + cap_pad[1][1]) / 2
+    kit.place(cell, cap, TAIL_CAP_X, cap_y, x_reflection=True)
+    (cap_left, cap_right), cap_half = kit.stripes(cap, "met1", cap_diff[3])
+    for x in (cap_left, cap_right):
+        kit.rect(cell, "met1", TAIL_CAP_X + x - cap_half, first_strap + RAIL - OVERLAP,
+                 TAIL_CAP_X + x + cap_half, cap_y - cap_diff[1])
+    kit.rect(cell, "met2", first_edge, first_tail - WIRE / 2, TAIL_CAP_X, first_tail + WIRE / 2)
+    kit.via_stack(cell, TAIL_CAP_X, first_tail, "li", "met2")
     for sign in (-1, 1):
         riser(cell, "met3", sign * INPUT_X, 0, first_tail + WIRE / 2)
         run(cell, "met3", sign * (INPUT_X + WIRE / 2), sign * (FINGER_X - WIRE / 2), first_tail)

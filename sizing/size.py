@@ -78,6 +78,8 @@ def sizes(tables):
         ("dac_cascode_bias_units",  5,     "even VDS margin of units and cascodes"),
         ("dac_pullup_width",        2,     "saturated with 0.31 V at ss_hot"),
         ("dac_pullup_length",       2,     "pfet mirror matching"),
+        ("dac_pullup_sink_width",   1,     "W over L of five units, a sixth of their gate area"),
+        ("dac_pullup_sink_length",  6.4,   "long-channel, mirror within 25 mV of cascode gate"),
         ("dac_inverter_nfet_width", 0.42,  "logic minimum"),
         ("dac_inverter_pfet_width", 0.84,  "twice the nfet for a centred threshold"),
         ("dac_inverter_length",     0.15,  "logic minimum"),
@@ -122,6 +124,8 @@ def sizes(tables):
                                               "gm/ID 8.7 at 165 uA, stage gain 1.6"),
         ("limiter_second_pair_length", 0.15,  "load on the first stage"),
         ("limiter_second_load_length", resistor_length(1.3e3, 1.41), "1.3 kOhm, swing I2 R2"),
+        ("limiter_tail_cap_width",     4,     "about 70 fF on TAIL1"),
+        ("limiter_tail_cap_length",    2,     "TAIL1 under 60 mV above VDD at wake-up"),
     ]
 
     comparator = [
@@ -144,6 +148,8 @@ def sizes(tables):
         ("comparator_clock_nmos_width",  2,     "clock inverter, about 8 um of gate load"),
         ("comparator_clock_pmos_width",  8,     "two in series, the drive of a 4 um inverter"),
         ("comparator_logic_length",      0.15,  "logic minimum"),
+        ("comparator_clock_cap_width",   4,     "the height of the clock pfet row"),
+        ("comparator_clock_cap_length",  4,     "CLKMID under 70 mV above VDD as PD rises"),
     ]
     return [("Core", core), ("Limiter", limiter), ("Comparator", comparator),
             ("Bias", bias)]

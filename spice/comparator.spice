@@ -60,6 +60,13 @@ xclockp      CLKL     CLK      CLKMID   VDD  sky130_fd_pr__pfet_01v8      $ driv
 + w={comparator_clock_pmos_width} l={comparator_logic_length} nf=1
 + ad={0.29*comparator_clock_pmos_width} as={0.29*comparator_clock_pmos_width}
 + pd={2*comparator_clock_pmos_width+0.58} ps={2*comparator_clock_pmos_width+0.58}
+* With CLK high, CLKMID floats between two off pfets as PD rises, and the
+* gate pfet's channel charge would lift it 130 to 160 mV above VDD. The
+* capacitor's channel accumulates as CLKMID passes VDD.
+xclockcap    VDD      CLKMID   VDD      VDD  sky130_fd_pr__pfet_01v8      $ gate capacitor, holds CLKMID
++ w={comparator_clock_cap_width} l={comparator_clock_cap_length} nf=1
++ ad={0.29*comparator_clock_cap_width} as={0.29*comparator_clock_cap_width}
++ pd={2*comparator_clock_cap_width+0.58} ps={2*comparator_clock_cap_width+0.58}
 
 * ----------------------------------------------------------------------
 * StrongARM latch

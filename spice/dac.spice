@@ -70,10 +70,13 @@ xbias_diode IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8
 * cascode gate pull-up
 * The cascode gate sits near 1.4 V, above what the bias block can source into,
 * so a local pfet mirror sources the cascode bias current from VDD.
+* The sink is one device beside the pfets rather than units of the array.
+* As IBIAS rises at wake-up, the channel charge of five long units and the
+* coupling of their drain wires would lift pullup_gate up to 290 mV above VDD.
 xpullup_sink pullup_gate IBIAS VSS VSS sky130_fd_pr__nfet_01v8
-+ w={dac_unit_width} l={dac_unit_length} m={dac_cascode_bias_units} mult={dac_cascode_bias_units}
-+ ad={dac_drain_area(dac_unit_width, 1)} as={dac_source_area(dac_unit_width, 1)}
-+ pd={dac_drain_perimeter(dac_unit_width, 1)} ps={dac_source_perimeter(dac_unit_width, 1)}
++ w={dac_pullup_sink_width} l={dac_pullup_sink_length}
++ ad={dac_drain_area(dac_pullup_sink_width, 1)} as={dac_source_area(dac_pullup_sink_width, 1)}
++ pd={dac_drain_perimeter(dac_pullup_sink_width, 1)} ps={dac_source_perimeter(dac_pullup_sink_width, 1)}
 xpullup_diode pullup_gate pullup_gate VDD VDD sky130_fd_pr__pfet_01v8
 + w={dac_pullup_width} l={dac_pullup_length}
 + ad={dac_drain_area(dac_pullup_width, 1)} as={dac_source_area(dac_pullup_width, 1)}

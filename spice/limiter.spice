@@ -28,6 +28,13 @@ xsecondtail  TAIL2    IBIAS    VSS      VSS  sky130_fd_pr__nfet_01v8      $ 33 u
 + ad={0.145*limiter_unit_width} as={0.29*limiter_unit_width}
 + pd={limiter_unit_width+0.58} ps={2*limiter_unit_width+1.16}
 
+* TAIL1 floats once the TIA outputs fall at wake-up, and the first tail's
+* channel charge would lift it about 110 mV above VDD as IBIAS rises.
+xtailcap     VSS      TAIL1    VSS      VSS  sky130_fd_pr__nfet_01v8      $ gate capacitor, holds TAIL1
++ w={limiter_tail_cap_width} l={limiter_tail_cap_length} nf=1
++ ad={0.29*limiter_tail_cap_width} as={0.29*limiter_tail_cap_width}
++ pd={2*limiter_tail_cap_width+0.58} ps={2*limiter_tail_cap_width+0.58}
+
 * ----------------------------------------------------------------------
 * First stage
 * ----------------------------------------------------------------------
