@@ -310,9 +310,11 @@ signoff/cielinkrx.toml, and are not locked.
    * - P2
      - One CAL_EN for two channels would search a channel that carries data.
      - high
-     - Belongs to the second channel, which is not built. The single-channel
-       logic already searches only on its own CAL_EN.
-     - None yet. The second channel's logic bench will cover it.
+     - A CAL_EN for each channel. A search includes only the channels whose
+       edge is seen at its start, and a channel not in a search keeps its
+       code (section 9).
+     - The two-channel logic bench (A's start while B holds its code) and
+       the dual bench (A searched while B carries PRBS7 with no error).
    * - P3
      - In power-down the running clock discharges the comparator's latch every
        cycle, and an IREF left on draws 20 uA through the reference diode and
@@ -426,3 +428,175 @@ clean clone. The four cases below were found and fixed.
        every block from the sign-off run that gives its table, with captions
        that name that run.
      - make datasheet on the sign-off run of commit 3b037a5.
+
+9 Second channel
+================
+
+The second channel and the drawn macro were reviewed before they were built,
+from the plan and the measured figures of the single-channel receiver, by
+working each case by hand, cycle by cycle for the logic. The five cases below
+were fixed in the plan. D3 and D5 belong to the drawn macro, which is not
+built yet, and say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - Both channels calibrated, then CAL_EN_A at 100 ns and CAL_EN_B at
+       150 ns. B's edge is held behind A's search, and B's old CAL_DONE would
+       stay high until B's search starts, so a host reading it ends its
+       mean-light hold and B's search decides on data. A held edge dropped by
+       PD_B would also leave the old CAL_DONE high.
+     - high
+     - A channel's CAL_DONE falls in the cycle in which its synchronised edge
+       is seen, whether the edge starts a search or is held. A held edge
+       dropped by PD leaves it low. The single-channel logic follows the same
+       rule.
+     - Two-channel logic bench: this exact sequence, B's edge one cycle
+       after A's, and PD of a channel during a held wait; the single-channel
+       bench checks CAL_DONE low on the start edge.
+   * - D2
+     - Coupling budgeted at 200 mV of the victim's data eye hides what
+       matters. During a search the victim's output is near zero and its
+       whole gain applies (49 to 69 mV per uA), so 200 mV is 2.9 to 4.1 uA
+       at a decision, beyond the 2 uA residual limit.
+     - medium
+     - Coupling is held at the victim's decision instants, referred to its
+       input, to at most 0.5 uA (own row dual_coupling). A channel searched
+       beside live data is a bench of its own with its residual held to
+       2 uA. The aggressor of the longer records is 80 uA peak to peak.
+     - dual bench at every corner (residual_ua and coupling_ua of A beside
+       B's data); make crosstalk with the 80 uA PRBS9 aggressor.
+   * - D3
+     - A top cell extracted flat renames the nets inside its blocks, so the
+       benches that probe inner nets would not run on the drawn macro.
+     - medium
+     - Belongs to the drawn macro, not built yet. Every probed inner node
+       will be named once in an include for each netlist.
+     - None yet.
+   * - D4
+     - The plan undercounted CI time for the two-channel benches.
+     - medium
+     - dual_cal runs A's ramp during B's held search, the dual bench runs
+       one channel's data beside the other's search in about 1.1 us, and the
+       two-data and power-down records run outside CI in make crosstalk.
+     - make signoff's one-thread total before and after, side by side on one
+       machine (README, section on CI time).
+   * - D5
+     - Two channels mirrored about the vertical line put all four outputs
+       in the middle of the macro, out of a router's reach.
+     - medium
+     - Belongs to the drawn macro, not built yet. The channels will be
+       stacked, B mirrored about the horizontal line.
+     - None yet.
+
+One more case was found while the two-channel logic bench was written. PD is
+synchronised in two flops, and the comparator's clock gate takes PD at once.
+PD rising within the last two decisions of a search therefore stops the
+comparator before the logic sees it, the last one or two bits repeat the
+decision before them, and CAL_DONE still rises. The code can then be up to
+three steps (1.9 uA) from the search's result. It is not fixed, since a fix
+would lengthen every search by two cycles, and the held search would then end
+near the 1 us limit. The datasheet states it as a rule for the host: a search
+during which PD rose is repeated after wake-up. The logic benches raise PD no
+later than one decision before the end.
+
+10 Review of power-down and the drawn blocks
+============================================
+
+The landed receiver with power-down and every block drawn was run in a clean
+clone, its netlists, layouts and waveforms were read, and held-out cases were
+run on the extracted blocks. L1 to L5 are repaired with the second channel.
+L6 to L9 belong to the drawn macro, which is not built yet, and say so. L10 is
+recorded and needs no change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - make model stopped at once in a fresh clone, because model/bench.py
+       imported the corner names from its own package after the model's code
+       moved.
+     - high
+     - The corner names are imported from measure.run at module level.
+     - tests/test_entry_points.py starts every Python entry point of the
+       Makefile and of the sign-off benches with --help.
+   * - L2
+     - The sleep bench woke after 400 ns of sleep from an awake operating
+       point, so the DAC's slow internal bias had not discharged, and
+       wake-up read 62 to 122 ns short.
+     - medium
+     - The sleep bench starts from the operating point taken asleep, wakes
+       at 20 ns, settles, and sleeps again at 1.22 us.
+     - sleep wakeup_ns at every corner (@@WAKEUP@@).
+   * - L3
+     - WAITING in the bias block rose 126 to 148 mV above VDD at every PD
+       fall, and the rail figure read only twelve named nets.
+     - medium
+     - A keeper switched by RELEASE holds WAITING high until RELEASE rises,
+       and PD and PDB run apart in the drawn bias block. The excursion
+       figure now covers every net of the extracted macro and names the
+       worst.
+     - sleep excursion_mv and excursion_net at every corner (@@RAILS@@).
+   * - L4
+     - The power-down current was printed only at the locked corners, which
+       hold 105 C with slow process alone, so the hot leakage at fast process
+       was not shown.
+     - medium
+     - The stretch row powerdown_current_corners runs at 105 C at every
+       process corner. The leakage path is named in the datasheet, and the
+       bias block's PD inverter has a longer pfet.
+     - sleep_current idd_ua at 105 C at tt, ss and ff (@@LEAKAGE@@).
+   * - L5
+     - make layout rewrote the committed layout plots, make sim printed
+       nothing for two minutes, and the PRBS scoring assumed PRBS7.
+     - low
+     - make layout writes its plots under build/layout, make sim prints a
+       line as each bench starts and ends, and every data bench reads its
+       bits from the stimulus include that the run used.
+     - make layout then git status in a fresh clone; tests/test_prbs.py (a
+       PRBS9 stimulus read back, and a missing, garbled or changed one);
+       make crosstalk scores PRBS9.
+   * - L6
+     - The core's INP and INN pins sit 45 um inside its edge, and its TIAP
+       and TIAN order is the reverse of the limiter's inputs.
+     - medium
+     - Belongs to the drawn macro, not built yet.
+     - None yet.
+   * - L7
+     - The core's input side is not wired alike: FBP couples 3.2 fF to IBTIA
+       and FBN 0.3 fF.
+     - low
+     - Belongs to the drawn macro, not built yet.
+     - None yet.
+   * - L8
+     - In the StrongARM latch CLKL couples 0.94 fF to LATP against 0.65 fF
+       to LATN.
+     - low
+     - Belongs to the drawn macro, not built yet.
+     - None yet.
+   * - L9
+     - The limiter, comparator and bias schematics give junction areas for
+       shared drains, where the drawn pairs have a drain for each finger.
+     - low
+     - Belongs to the drawn macro, not built yet.
+     - None yet.
+   * - L10
+     - Powered up with PD high and light on, the inputs sit up to 0.49 V
+       above VDD while VDD is near zero, because the bench's photodiode and
+       reference are ideal current sources with no junction.
+     - low
+     - No change. The datasheet records it.
+     - None.

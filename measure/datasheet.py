@@ -24,6 +24,7 @@ RUN          = "build/signoff/cielinkrx"
 BLOCK_RUNS   = "build/signoff"
 COMMIT_FILE  = "build/logs/signoff_commit.txt"
 RECORD       = "model/records/imbalance_tt.csv"
+CROSSTALK    = "measure/records/crosstalk.csv"
 CONFIG       = "signoff/cielinkrx.toml"
 TEMPLATE     = "doc/datasheet.template.md"
 OUTPUT       = "doc/datasheet.md"
@@ -67,6 +68,7 @@ PLOT_NAMES = {
 }
 POWER_DOWN_ROWS = ("powerdown_current", "powerdown_current_corners",
                    "powerdown_rails", "wakeup", "wakeup_residual_offset")
+DUAL_BENCHES    = ("dual_cal", "dual")
 
 
 class DatasheetError(Exception):
@@ -804,15 +806,18 @@ def readme_block(text, heading, what):
 
 
 def readme_parts(text):
-    design = readme_block(text, "1 Design", "block diagram")
-    diagram = re.search(r"^```\n.*?^```$", design, re.M | re.S)
-    if not diagram:
-        raise DatasheetError(f"{README} section 1 has no diagram")
-    operation = readme_block(text, "4 Operation", "port table")
-    pins = re.search(r"^\| Port \|.*?(?=\n\n|\Z)", operation, re.M | re.S)
-    if not pins:
-        raise DatasheetError(f"{README} section 4 has no port table")
-    return diagram.group(0), pins.group(0)
+    """Diagrams and port tables of the single and two-channel macros."""
+    design = readme_block(text, "1 Design", "block diagrams")
+    diagrams = re.findall(r"^```\n.*?^```$", design, re.M | re.S)
+    if len(diagrams) != 2:
+        raise DatasheetError(f"{README} section 1 has {len(diagrams)} diagrams, "
+                             "not one for each macro")
+    operation = readme_block(text, "4 Operation", "port tables")
+    pins = re.findall(r"^\| Port \|.*?(?=\n\n|\Z)", operation, re.M | re.S)
+    if len(pins) != 2:
+        raise DatasheetError(f"{README} section 4 has {len(pins)} port tables, "
+                             "not one for each macro")
+    return diagrams[0], pins[0], diagrams[1], pins[1]
 
 
 def rewrite_readme(text, block, start_marker=README_START, end_marker=README_END):
@@ -1083,6 +1088,64 @@ def power_down_section(rows, corners):
     return text + "\n\n" + "\n".join(results_table(chosen, corners))
 
 
+def dual_section(rows, corners):
+    chosen = [row for row in rows if row.bench in DUAL_BENCHES]
+    if not chosen:
+        raise DatasheetError("the configuration has no rows of the two-channel benches")
+    return "\n".join(results_table(chosen, corners))
+
+
+CROSSTALK_COLUMNS = ["corner", "record", "channel", "scope", "bits", "errors",
+                     "eye_mv", "phase_ns", "run", "simulation_s"]
+CROSSTALK_RECORDS = {
+    "data":  "two data streams",
+    "sleep": "B's power-down",
+}
+CROSSTALK_SCOPES = {
+    "all":           "every bit",
+    "near_pd_edges": "bits near B's PD edges",
+}
+
+
+def crosstalk_section(path):
+    """Table of the long two-channel records that make crosstalk writes."""
+    lines = read_text(path, "crosstalk record").splitlines()
+    found = re.fullmatch(r"# .*\(make crosstalk\) from commit (\S+)",
+                         lines[0] if lines else "")
+    if not found:
+        raise DatasheetError(f"{path} does not begin with its generator and commit")
+    reader = csv.DictReader(lines[1:])
+    if reader.fieldnames != CROSSTALK_COLUMNS:
+        raise DatasheetError(f"{path} has columns {reader.fieldnames}, "
+                             f"not {CROSSTALK_COLUMNS}")
+    body = []
+    for line in reader:
+        if line["record"] not in CROSSTALK_RECORDS or line["scope"] not in CROSSTALK_SCOPES:
+            raise DatasheetError(f"{path}: unknown record or scope in {line}")
+        try:
+            bits, errors = int(line["bits"]), int(line["errors"])
+            eye_mv = float(line["eye_mv"])
+        except ValueError as error:
+            raise DatasheetError(f"{path}: {error}") from None
+        body.append([line["corner"], CROSSTALK_RECORDS[line["record"]],
+                     line["channel"], CROSSTALK_SCOPES[line["scope"]],
+                     str(bits), str(errors), f"{eye_mv:.1f}"])
+    if not body:
+        raise DatasheetError(f"{path} holds no record")
+    text = ("Two longer records run outside sign-off under make crosstalk, "
+            "every block extracted and the supply behind the same package. "
+            "In the record of two data streams, channel A carries 20 uA peak "
+            "to peak of PRBS7 and channel B 80 uA peak to peak of PRBS9, so "
+            "that each of B's photodiodes swings from 0 to 40 uA. In the "
+            "record of B's power-down, A carries the same PRBS7 while B, lit "
+            "at its mean, enters and leaves power-down twice. Both channels "
+            "hold code 64 from reset. The errors and inner eye heights are "
+            f"listed below, from the run of commit {found.group(1)}.")
+    header = ["Corner", "Record", "Channel", "Scored", "Bits", "Errors",
+              "Eye (mV)"]
+    return text + "\n\n" + "\n".join(table_lines(header, body))
+
+
 def generate(args):
     root = Path(".")
     run = Path(args.run)
@@ -1109,7 +1172,7 @@ def generate(args):
     bench = bench_conditions(root)
     codes = logic_codes(root)
     readme_text = read_text(args.readme, "README")
-    diagram, pins = readme_parts(readme_text)
+    diagram, pins, dual_diagram, dual_pins = readme_parts(readme_text)
     source = f"sign-off run of commit {commit}"
 
     def label(name):
@@ -1143,6 +1206,10 @@ def generate(args):
         "corners":          "\n".join(corners_table(config)),
         "conditions":       "\n".join(conditions_table(bench)),
         "power_down":       power_down_section(rows, corners),
+        "dual_diagram":     dual_diagram,
+        "dual_pins":        dual_pins,
+        "dual":             dual_section(rows, corners),
+        "crosstalk":        crosstalk_section(args.crosstalk),
         "netlists":         f"The receiver's sign-off run ended "
                             f"{receiver_report['verdict']}. " + sentence,
         "results_notes":    results_notes(rows, corners),
@@ -1168,6 +1235,7 @@ def main(argv=None):
     parser.add_argument("--gds",          default=GDS_FOLDER)
     parser.add_argument("--commit-file",  default=COMMIT_FILE)
     parser.add_argument("--imbalance",    default=RECORD)
+    parser.add_argument("--crosstalk",    default=CROSSTALK)
     parser.add_argument("--config",       default=CONFIG)
     parser.add_argument("--template",     default=TEMPLATE)
     parser.add_argument("--out",          default=OUTPUT)

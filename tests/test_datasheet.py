@@ -228,3 +228,77 @@ def test_layout_block_has_its_own_markers():
     with pytest.raises(DatasheetError, match="no marker"):
         datasheet.rewrite_readme("intro\n", "new plot", datasheet.LAYOUT_START,
                                  datasheet.LAYOUT_END)
+
+
+# ----------------------------------------------------------------------
+# Second channel
+# ----------------------------------------------------------------------
+
+def test_crosstalk_table_keeps_failures_and_names_the_run():
+    text = datasheet.crosstalk_section(CASES / "datasheet_crosstalk.csv")
+    assert "run of commit 1234567" in text
+    lines = text.split("\n\n")[-1].splitlines()
+    assert len(lines) == 2 + 3
+    assert "| ss_cold | two data streams | B | every bit | 254 | 3 | -12.5 |" in lines
+    assert "| ss_cold | B's power-down | A | bits near B's PD edges | 32 | 0 | 919.4 |" in lines
+
+
+@pytest.mark.parametrize("damage", ["header", "column", "number", "record"])
+def test_crosstalk_record_that_is_damaged_fails(tmp_path, damage):
+    lines = (CASES / "datasheet_crosstalk.csv").read_text().splitlines()
+    if damage == "header":
+        lines = lines[1:]
+    elif damage == "column":
+        lines[1] = lines[1].replace("errors", "fails")
+    elif damage == "number":
+        lines[2] = lines[2].replace(",0,831.8,", ",0,high,")
+    else:
+        lines[2] = lines[2].replace(",data,", ",storm,")
+    path = tmp_path / "crosstalk.csv"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(DatasheetError):
+        datasheet.crosstalk_section(path)
+
+
+def test_dual_rows_are_taken_by_bench():
+    rows = case_rows()
+    assert not any(row.bench in datasheet.DUAL_BENCHES for row in rows)
+    with pytest.raises(DatasheetError, match="two-channel"):
+        datasheet.dual_section(rows, CORNERS)
+    rows[0].bench = "dual"
+    lines = datasheet.dual_section(rows, CORNERS).splitlines()
+    assert len(lines) == 3 and rows[0].about in lines[2]
+
+
+README_PARTS = """## 1 Design
+
+```
+single
+```
+
+```
+dual
+```
+
+## 4 Operation
+
+| Port | Direction |
+|---|---|
+| INP | input |
+
+| Port | Direction |
+|---|---|
+| INP_A | input |
+"""
+
+
+def test_readme_gives_both_macros():
+    diagram, pins, dual_diagram, dual_pins = datasheet.readme_parts(README_PARTS)
+    assert "single" in diagram and "dual" in dual_diagram
+    assert "| INP |" in pins and "INP_A" in dual_pins
+
+
+def test_readme_with_one_diagram_fails():
+    text = README_PARTS.replace("```\ndual\n```\n", "")
+    with pytest.raises(DatasheetError, match="1 diagrams"):
+        datasheet.readme_parts(text)

@@ -7,6 +7,13 @@ from a 1.71 V to 1.89 V supply over -40 C to 105 C. Every analog block is
 drawn and simulated as extracted from its layout, and a power-down input lets
 the host put the macro to sleep with its calibration held.
 
+Two products come from the same blocks and the same logic. cielinkrx is one
+receiver channel with its calibration logic. cielinkrx_dual serves a
+microcontroller with two optical ports: two channels, each exactly the
+single-channel macro with its own reference and power-down pins, share the
+supply, the clock and one calibration engine, which searches each channel only
+on that channel's own enable.
+
 ## 1 Design
 
 Each photodiode feeds its own input of a fully differential shunt-feedback TIA,
@@ -40,6 +47,24 @@ then holds it, so the receiver has no low-frequency cut-off.
                    PD +--> RELEASE to the input clamps in the core
 ```
 
+The two-channel macro stacks two such channels beside one engine, as below.
+
+```
+             INP_A, INN_A, IREF_A, PD_A
+                         |
+                 +-------v-------+
+  CODE_A[6:0] -->|   channel A   |--> OUTP_A, OUTN_A
+                 |   cielinkrx   |--> CMP_A --+
+                 +-------^-------+            |    +----------------+
+  VDD, VSS, CLK ---------+ shared             +--->|    cal_sar     |--> CODE_A[6:0], CODE_B[6:0]
+                 +-------v-------+            +--->|  CHANNELS = 2  |--> CAL_DONE_A, CAL_DONE_B
+  CODE_B[6:0] -->|   channel B   |--> CMP_B --+    +-------^--------+--> CAL_RANGE_A, CAL_RANGE_B
+                 |   cielinkrx   |--> OUTP_B, OUTN_B       |
+                 +-------^-------+           CLK, RST_N, CAL_EN_A, CAL_EN_B, PD_A, PD_B
+                         |
+             INP_B, INN_B, IREF_B, PD_B
+```
+
 The blocks are hand-written SPICE subcircuits in `spice/`, sized by
 `spice/sizes.spice`, which `make size` writes from gm/ID tables. Each analog
 block is drawn by its own script in `layout/`, and every bench simulates the
@@ -55,7 +80,8 @@ with estimated wire loads between the blocks.
 | Comparator | spice/comparator.spice | preamp, StrongARM latch, buffers, NAND SR latch, clock gate (NOR of CLK and PD) |
 | Bias | spice/bias.spice | 20 uA reference diode and pfet_01v8 mirrors into a diode inside each block, power-down switches and the clamp release |
 | Top | spice/cielinkrx.spice | the blocks and estimated wire loads |
-| Logic | rtl/cal_sar.sv | reset, enable and power-down synchronisers, search from code 64, MSB first |
+| Two-channel top | spice/cielinkrx_dual.spice | two cielinkrx instances joined at VDD, VSS and CLK, and estimated wire loads of the shared clock |
+| Logic | rtl/cal_sar.sv | one or two channels (parameter CHANNELS): reset synchroniser, enable and power-down synchronisers for each channel, one bit counter, search from code 64, MSB first, held edges |
 | Model | model/cielinkrx.va | Verilog-A model of the macro with the same ports, fitted at each corner from block runs |
 
 The DAC sinks 130 units (40.6 uA). One keep-alive unit on each summing node
@@ -243,7 +269,35 @@ The ports of the analog macro and of the logic are listed below.
 
 Positive differential input current is I(INP) minus I(INN), photocurrent
 flowing into the node. OUTP minus OUTN has its sign, and CMP is 1 when OUTP is
-above OUTN. A search takes about 475 ns from CAL_EN.
+above OUTN. A search raises CAL_DONE on the tenth rising edge of CLK counted
+from the first that samples CAL_EN high.
+
+The two-channel macro has the ports of each channel with the suffix _A or _B,
+and shares VDD, VSS and CLK. Its logic is rtl/cal_sar.sv with CHANNELS = 2,
+whose per-channel ports are vectors (bit 0 for channel A, and CODE[6:0] for
+A, CODE[13:7] for B). The ports are listed below.
+
+| Port | Block | Direction | Description |
+|---|---|---|---|
+| VDD, VSS | macro | supply | shared by both channels |
+| INP_A, INN_A, INP_B, INN_B | macro | input | TIA inputs of each channel, photodiode anodes |
+| IREF_A, IREF_B | macro | input | 20 uA reference of each channel |
+| PD_A, PD_B | macro, logic | input | power-down of each channel |
+| CLK | macro, logic | input | 20 MHz, to both comparators and the logic |
+| CODE_A[6:0], CODE_B[6:0] | logic to macro | | DAC code of each channel |
+| CMP_A, CMP_B | macro to logic | | comparator decision of each channel |
+| OUTP_A, OUTN_A, OUTP_B, OUTN_B | macro | output | limiter outputs, 30 fF a side each |
+| RST_N | logic | input | one reset for both channels |
+| CAL_EN_A, CAL_EN_B | logic | input | a rising edge starts a search of that channel, or is held while the other channel's search runs |
+| CAL_DONE_A, CAL_DONE_B | logic | output | low from the cycle the channel's edge is seen until its seven decisions are made |
+| CAL_RANGE_A, CAL_RANGE_B | logic | output | high when that channel's search ended at code 0 or 127 |
+
+A search includes only the channels whose edge is seen at its start, so a
+channel that carries data keeps its code while its neighbour is searched.
+Edges seen in the same cycle start one joint search. An edge that waits behind
+a running search raises its CAL_DONE on the seventeenth rising edge when it
+came one cycle after the other channel's. Section 7 of the datasheet gives the
+rules in full, with the benches of the two-channel macro.
 
 ## 5 Use
 

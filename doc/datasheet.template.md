@@ -73,7 +73,7 @@ the end of a search to the next start.
 
 CAL_RANGE rises with CAL_DONE when the search ends at code 0 or
 {{code_high}}. The offset may then lie beyond the reach of the DAC, and the
-residual offset may exceed its limit. The imbalance sweep in section 8 shows
+residual offset may exceed its limit. The imbalance sweep in section 9 shows
 where this happens.
 
 ## 6 Power-down
@@ -92,15 +92,89 @@ ignores a CAL_EN edge while PD is high. PD rising during a search ends the
 search with CAL_DONE low and the code as it stands, so the host can tell that
 the code is not valid. A CAL_DONE that was high before PD rose stays high.
 
+PD is synchronised in two flops, while the comparator's clock gate takes it at
+once. If PD rises within the last two decisions of a search, the comparator
+stops before the logic sees PD, the last one or two bits repeat the decision
+before them, and CAL_DONE still rises with a code up to three steps from the
+search's result. A host that raises PD during a search must therefore repeat
+the search after wake-up.
+
 When PD falls, the clamps stay shut until the TIA's bias diode takes more than
 half of its mirror's current, and the blocks then settle as after power-up.
 CAL_EN must rise, and data be trusted, no earlier than 1 us after PD falls.
 
 {{power_down}}
 
-## 7 Results
+## 7 Second channel
 
-### 7.1 Receiver
+cielinkrx_dual holds two receivers, channel A and channel B, each exactly the
+single-channel macro, and joins their VDD, VSS and CLK. Each channel keeps its
+own IREF and PD pins and its own bias block, so one channel can sleep while
+the other carries data. One calibration engine serves both channels: the
+logic of section 11 with its parameter CHANNELS set to 2, which gives CAL_EN,
+PD, CMP, CAL_DONE and CAL_RANGE one bit for each channel and CODE seven bits
+for each channel (channel A in bits 6 to 0). The diagram below shows the
+two-channel macro and its logic.
+
+{{dual_diagram}}
+
+The ports of the two-channel macro and its logic are listed below.
+
+{{dual_pins}}
+
+The engine keeps one reset synchroniser and one bit counter, and a
+synchroniser and edge detector for each CAL_EN and each PD. A search includes
+the channels whose synchronised CAL_EN edge is seen at its start, and edges
+seen in the same clock cycle start one joint search, in which each channel
+decides from its own comparator at the same clock edge. An edge seen while a
+search runs is held and starts a search of that channel when the running
+search ends. A channel not in a search keeps its code, CAL_DONE and
+CAL_RANGE, so a channel that carries data is never disturbed by its
+neighbour's search. A second edge of a channel that is already in the running
+search restarts that search from code 64, with every channel in it and any
+held edge.
+
+A channel's CAL_DONE falls in the clock cycle in which its synchronised edge
+is seen, whether the edge starts a search or is held, and rises when that
+channel has made all seven decisions. The rising clock edges from the first
+that samples CAL_EN high to the one that raises CAL_DONE are listed below, as
+the two-channel logic bench checks them.
+
+| Search | Rising edges |
+|---|---|
+| alone, or joint with the other channel | 10 |
+| held, edge one cycle after the other channel's | 17 |
+| held, edge d cycles after the other channel's (d from 1 to 9) | 18 - d |
+
+PD rising during a channel's search drops that channel from the search with
+its code held and CAL_DONE low, and the other channel finishes. A held edge of
+a channel that goes to sleep is dropped with CAL_DONE low. A CAL_EN edge of a
+sleeping channel starts nothing and leaves its CAL_DONE as it was. The host
+must hold both photodiodes of a channel at their mean light from that
+channel's CAL_EN until its CAL_DONE rises, including the time that a held edge
+waits.
+
+The benches of the two-channel macro feed its supply through a package model,
+VDD and VSS each through 1 nH and 0.5 Ohm from the bench source, with 100 pF
+between VDD and VSS on the host side. In the dual_cal bench both channels
+carry 8 uA of imbalance of opposite signs, CAL_EN_B rises one clock cycle after
+CAL_EN_A, so that B's search is held behind A's, and A's residual ramp runs
+during B's search. In the dual bench channel B carries 254 bits of PRBS7 at
+20 uA peak to peak at code 64 from reset, while channel A, with 8 uA of
+imbalance, is searched beside that data, rests with its code held for four
+decisions and then runs its residual ramp. The coupling figure is A's
+differential output at its decision instants while it rests, as the largest
+deviation from their mean, referred to A's input by the slope of its own ramp.
+The rows of the two-channel macro are listed below with their value at each
+corner.
+
+{{dual}}
+
+{{crosstalk}}
+
+## 8 Results
+
+### 8.1 Receiver
 
 {{netlists}}
 
@@ -110,22 +184,22 @@ each corner, the worst value, where signoff found it, and signoff's status.
 
 {{results}}
 
-### 7.2 Drawn blocks
+### 8.2 Drawn blocks
 
 Each drawn block has a sign-off run of its own, in which that block alone is
 extracted, with its locked row.
 
 {{blocks}}
 
-## 8 Plots
+## 9 Plots
 
 {{plots}}
 
-## 9 Supply current
+## 10 Supply current
 
 {{supply}}
 
-## 10 Model and logic
+## 11 Model and logic
 
 The Verilog-A model, model/cielinkrx.va, has the ports of the macro and can
 stand in for it in any bench. Each half of the TIA is a transconductor, an
