@@ -10,8 +10,12 @@ cielinkrx design failures
 Each note gives what failed, its cause and the fix. Notes 1 to 5 have figures
 from schematic simulations, and notes 6 to 8 say for each figure whether it
 comes from the schematic or the extracted core. Notes 9 to 11 concern the model
-and logic benches, and notes 12 to 14 the power-down and the drawing of the
-limiter, comparator and bias. A figure before a fix in notes 1 to 5 comes from the block
+and logic benches, notes 12 to 14 the power-down and the drawing of the
+limiter, comparator and bias, and notes 15 to 17 the rail excursions found
+once every net was counted and the second channel's logic. The figures of
+notes 15 and 16 come from single-bench signoff sim runs during design, with
+every block extracted, and from copies of the extracted netlists run in
+ngspice where a note says so. Those runs are not kept. A figure before a fix in notes 1 to 5 comes from the block
 test deck that showed the failure during design, which is not kept in the
 project. A figure after a fix names the project bench that gives it.
 
@@ -175,3 +179,73 @@ sign-off run.
 - Floating dummies. In the bias block the li from a contact stripe missed the
   generator's shortened gate pad, so two dummy gates floated and LVS counted
   13 devices against 11. The li now turns along the pad.
+
+15 WAITING and PDB above VDD at the edges of PD
+================================================
+
+WAITING in the bias block rose 126 to 148 mV above VDD at every fall of PD.
+The switch that held it high through power-down turned off with PD's edge
+while both readiness devices were still off, and its channel charge and
+2.7 fF of wiring from PDB lifted the floating node. Once the sleep bench
+counted every net, PDB itself showed 177 to 305 mV above VDD as PD rose,
+through PD and PDB tracks and risers that ran side by side. A keeper switched
+by RELEASE, in series with a 0.42 um by 16 um pfet that limits its current,
+now holds WAITING high until RELEASE rises, so RELEASE rises at 60 % to 78 %
+of the TIA diode's current instead of 58 % to 62 %. PGATE runs between PD and
+PDB, which cuts their coupling from 4.8 fF to 1.4 fF, PDB carries a 2 um by
+1 um nfet gate as load, and the pfet that turns the mirrors off is 2 um long.
+The bias block's nets then stay within 71 mV of the rails at every corner
+(sleep bench at each corner, every block extracted, before the fixes of note
+16), and the bias block grew from 94.0 um to 119.3 um wide.
+
+16 Three nets above VDD at wake-up
+==================================
+
+With the sleep bench started asleep and every net counted, three nets outside
+the bias block passed VDD by more than the 100 mV of the row powerdown_rails.
+Each was first run with candidate fixes on copies of the extracted netlists,
+and only the last attempt of each was drawn.
+
+- Comparator CLKMID, 130 to 163 mV. With CLK high it floats at VDD between
+  the two off pfets of the clock gate as PD rises, and the PD pfet's channel
+  charge and overlap lift it. A keeper pfet gated by CLKL was rejected
+  without a run, because in power-down with CLK low it would open a path from
+  VDD through CLKMID and CLKL to the PD nfet in every cycle. An nfet gate
+  capacitor of 3 um by 3 um to VSS held it to 47 to 55 mV but found no room
+  in the 1 um nfet row. A pfet gate capacitor to VDD in the pfet row, 3 um by
+  3 um, gave 64 to 74 mV, and the drawn one of 4 um by 4 um gives 42.9 to
+  61.2 mV.
+- DAC pull-up gate, 118 mV at tt and 289 mV at ss_hot, about 300 ns after
+  PD falls. Asleep it sits near 1.26 V with its pfet diode at the edge of
+  conduction, and as IBDAC rises the five long sink units draw channel charge
+  from it, while the floating bit drains and IBDAC couple in through about
+  24 fF of wiring. The pfet diode can only pull up, so nothing removed the
+  charge until the sink conducted. A 4 um by 4 um gate capacitor held the
+  node but lengthened wake-up from 730 ns to 838 ns at tt, since the pull-up
+  lies on the wake-up path. One short sink (0.42 um by 2.7 um) with the array
+  wiring kept left 84 mV at ss_hot and moved the cascode gate by up to 57 mV
+  over small changes of its length. The drawn fix is one 1 um by 6.4 um sink
+  beside the pfet pair in the switch column, with the net kept off the array
+  and the channel. The node now stays at least 187 mV below VDD, and wake-up
+  is about 100 ns shorter. The DAC units' least VDS margin at ff_cold fell
+  from 52.4 mV to 41.4 mV (tia_ac vds_margin_mv at ff_cold, extracted core
+  before and after), which no row holds. The plan's 50 mV applies at ss_hot
+  and ss_cold, where it reads 118.6 mV and above.
+- Limiter TAIL1, 110 mV at tt. At wake-up TIAP and TIAN fall from 1.81 V to
+  1.24 V while IBLIM is still off, so TAIL1 floats at 1.62 V with the pair
+  off, and the 20-unit first tail draws channel charge from it as IBLIM
+  rises. An nfet gate capacitor to VSS of 4 um by 4 um held it below 44 mV,
+  and the drawn one of 4 um by 2 um gives 54.2 mV at tt and stays below VDD
+  at ss_hot and ss_cold. The limiter's eye is unchanged.
+
+17 Planted faults after the logic took two channels
+===================================================
+
+When the calibration logic took its per-channel vectors, the two planted
+logic faults search_keeps_wrong_bit and range_raised_at_code_126 no longer
+applied, because their diffs named the single-channel lines. Their diffs were
+made again against the new logic with the same slip, and the logic bench
+reads 12813 and 21 failures under them. The DAC's new sink moved lines of
+layout/dac_switches.py, so the layout fault bit_track_on_row_below applied
+only with fuzz and its diff was made again in the same way.
+

@@ -68,8 +68,8 @@ The two-channel macro stacks two such channels beside one engine, as below.
 The blocks are hand-written SPICE subcircuits in `spice/`, sized by
 `spice/sizes.spice`, which `make size` writes from gm/ID tables. Each analog
 block is drawn by its own script in `layout/`, and every bench simulates the
-four extracted netlists. The top cell that joins them is still a schematic,
-with estimated wire loads between the blocks.
+four extracted netlists. The top cells that join them, of one and of two
+channels, are still schematics with estimated wire loads between the blocks.
 
 | Block | File | Circuit |
 |---|---|---|
@@ -208,8 +208,9 @@ used in each block is listed below.
 
 `make layout` draws every block, runs Magic DRC, netgen LVS and extraction
 through `signoff run signoff/BLOCK.toml --only drc,lvs,pex` for each, and
-writes a plot of each block from its GDS. `make datasheet` writes the same
-plots from the GDS of the sign-off run that it reads, with the captions below.
+writes a plot of each block from its GDS into `build/layout`, so the tree
+stays as committed. `make datasheet` writes the plots below from the GDS of
+the sign-off run that it reads, with their captions.
 
 <!-- layout plots: written by make datasheet -->
 
@@ -317,14 +318,15 @@ targets are listed below.
 | `make tables` | gm/ID tables of nfet_01v8, nfet_01v8_lvt and pfet_01v8 into `build/tables` |
 | `make size` | rewrites `spice/sizes.spice` |
 | `make gds` | draws every block into `build/gds/BLOCK.gds` |
-| `make layout` | draws every block, runs DRC, LVS and extraction through signoff, and plots each layout |
+| `make layout` | draws every block, runs DRC, LVS and extraction through signoff, and plots each layout into `build/layout` |
 | `make cal SEED=3` | calibration on transistors with the logic through d_cosim, mismatch samples 1 to SEED at tt |
 | `make mismatch` | the 10-seed mismatch run at tt, with each seed's residual and comparator offset |
 | `make crossed` | the block benches at the crossed corners, outside CI |
+| `make crosstalk` | the long two-channel records at tt and ss_cold, outside CI: both channels on data with an 80 uA PRBS9 aggressor, and one channel on data while the other sleeps twice, into `measure/records/crosstalk.csv` |
 | `make model` | builds the Verilog-A model with OpenVAF into `build/model` and prints its parameters fitted at one corner (`CORNER` and `TEMP` as for `make sim`) |
 | `make imbalance` | the residual offset over imbalances from -45 uA to +45 uA, with the model and the logic, into `model/records/imbalance_tt.csv` |
-| `make logic` | the self-checking logic bench and the reset test in Icarus |
-| `make flow` | the logic through the stock OpenROAD flow on sky130hd, timed at its slow and fast corners |
+| `make logic` | the self-checking logic benches of one and two channels and the reset test of both widths in Icarus |
+| `make flow` | the logic of one and of two channels through the stock OpenROAD flow on sky130hd, timed at its slow and fast corners |
 | `make datasheet` | writes `doc/datasheet.md`, its plots and this README's results and plots from the last sign-off run, running `make signoff` first when there is none |
 | `make unit` | the measurement tests |
 
@@ -364,13 +366,13 @@ the four block configurations 597 s together.
 
 | Folder | Contents |
 |---|---|
-| spice/ | block subcircuits, the top cell and the generated sizes |
+| spice/ | block subcircuits, the single and two-channel top cells and the generated sizes |
 | layout/ | layout scripts of every block, the kit's device calls and the layout plot |
 | rtl/ | calibration logic |
 | model/ | Verilog-A model, its SPICE wrapper, its fit and bench command, the imbalance sweep and the committed records |
 | flow/ | stock OpenROAD flow settings, constraints, corner timing of the logic and the reader of its reports |
-| bench/ | ngspice benches, the d_cosim wrapper, the logic benches and the generated PRBS7 stimulus |
-| measure/ | raw-file reader, bench figures, the logic command, the run-time table and the datasheet generator |
+| bench/ | ngspice benches of one and two channels, the package model, the d_cosim wrappers, the logic benches and the generated PRBS7 stimuli |
+| measure/ | raw-file reader, bench figures, the logic command, the crosstalk records and their committed record file, the run-time table and the datasheet generator |
 | sizing/ | gm/ID tables and sizing |
 | signoff/ | sign-off configurations of the receiver and of each drawn block, the locked limits and the pending list |
 | tests/ | measurement tests, their cases and the planted faults |

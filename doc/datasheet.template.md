@@ -26,6 +26,9 @@ with estimated wire loads between the blocks. The calibration logic is
 SystemVerilog. A power-down input, PD, turns every current off while the code
 is held.
 
+A two-channel macro, cielinkrx_dual, holds two such receivers, which share the
+supply, the clock and one calibration engine (section 7).
+
 ## 2 Block diagram
 
 The diagram below shows the analog macro, the calibration logic and the two
@@ -103,6 +106,23 @@ When PD falls, the clamps stay shut until the TIA's bias diode takes more than
 half of its mirror's current, and the blocks then settle as after power-up.
 CAL_EN must rise, and data be trusted, no earlier than 1 us after PD falls.
 
+In power-down the supply current is leakage. It is largest at fast process,
+1.89 V and 105 C. An operating point of the sleeping receiver there, taken
+during design with CLK low, put about two thirds of it in the comparator, in
+the off pfets of its output buffers and SR latch and in the PD pfet of its
+clock gate, and about one third in the off pfet of each DAC bit's inverter
+pair. These are minimum-length pfets, whose leakage falls by more than an
+order of magnitude at 0.18 um. They are left as drawn until the core and the
+comparator are drawn again for the whole macro. The bias block's own share was
+cut to a few nanoamperes by a longer pfet in its PD inverter. The power-down
+table below gives the current at 105 C at every process corner.
+
+When the macro is powered up with PD high and light on the photodiodes, the
+bench's photodiodes and reference, which are current sources without a
+junction, lift the inputs and IREF above VDD while VDD is still near zero. A
+real photodiode holds its anode at its open-circuit voltage, so this belongs
+to the bench and not to the macro.
+
 {{power_down}}
 
 ## 7 Second channel
@@ -170,6 +190,13 @@ corner.
 
 {{dual}}
 
+Without mismatch the two halves of each channel are alike, so what the shared
+supply and clock bring to the resting channel is common mode, and the
+coupling figure sits at the numerical floor of the simulation. The dual rows
+are not run with mismatch samples. With no decoupling on the die, the package
+rings at each clock edge and the die's supply moves in common mode, which the
+rows of both channels hold through.
+
 {{crosstalk}}
 
 ## 8 Results
@@ -220,8 +247,11 @@ transistors, in a run of its own. `make model` prints the parameters at one
 corner.
 
 The calibration logic has a self-checking bench in Icarus around a model of the
-loop, a reset test that counts unknown outputs, and a routed layout from the
-kit's stock OpenROAD flow on sky130hd, timed at its slow and fast corners, each
-with a derate.
+loop for each width, one channel and two, a reset test of both widths that
+counts unknown outputs, and a routed layout of both widths from the kit's
+stock OpenROAD flow on sky130hd, timed at its slow and fast corners, each with
+a derate. The figures below are the sums of failures and unknown outputs over
+both widths, and the worse slack and larger violation count of the two routed
+layouts.
 
 {{model}}
