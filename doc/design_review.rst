@@ -540,7 +540,9 @@ recorded and needs no change.
      - medium
      - The sleep bench starts from the operating point taken asleep, wakes
        at 20 ns, settles, and sleeps again at 1.22 us.
-     - sleep wakeup_ns at every corner (@@WAKEUP@@).
+     - sleep wakeup_ns at every corner: 531.6 to 696.9 ns (ss_hot) in the
+       sign-off run of commit 9126755. The start asleep adds 62 to 122 ns,
+       and the DAC's new sink of failure note 16 takes about 100 ns off.
    * - L3
      - WAITING in the bias block rose 126 to 148 mV above VDD at every PD
        fall, and the rail figure read only twelve named nets.
@@ -549,7 +551,10 @@ recorded and needs no change.
        and PD and PDB run apart in the drawn bias block. The excursion
        figure now covers every net of the extracted macro and names the
        worst.
-     - sleep excursion_mv and excursion_net at every corner (@@RAILS@@).
+     - sleep excursion_mv and excursion_net at every corner: 45.8 to
+       70.9 mV, the largest on the TIA's tail node at tt, in the sign-off
+       run of commit 9126755. Counting every net also found three nets of
+       other blocks above the limit, fixed as failure note 16 records.
    * - L4
      - The power-down current was printed only at the locked corners, which
        hold 105 C with slow process alone, so the hot leakage at fast process
@@ -558,7 +563,10 @@ recorded and needs no change.
      - The stretch row powerdown_current_corners runs at 105 C at every
        process corner. The leakage path is named in the datasheet, and the
        bias block's PD inverter has a longer pfet.
-     - sleep_current idd_ua at 105 C at tt, ss and ff (@@LEAKAGE@@).
+     - sleep_current idd_ua at 105 C: 0.031 uA at ss, 0.208 uA at tt and
+       1.321 uA at ff, in the sign-off run of commit 9126755. The ff figure
+       is mostly the comparator's and the DAC's minimum-length pfets, which
+       are left for the redraw of the core and comparator.
    * - L5
      - make layout rewrote the committed layout plots, make sim printed
        nothing for two minutes, and the PRBS scoring assumed PRBS7.

@@ -78,7 +78,7 @@ channels, are still schematics with estimated wire loads between the blocks.
 | Core | spice/core.spice | TIA and DAC, the drawn cell |
 | Limiter | spice/limiter.spice | two resistively loaded nfet_01v8_lvt stages, 200 uA into 2.5 kOhm and 330 uA into 1.3 kOhm |
 | Comparator | spice/comparator.spice | preamp, StrongARM latch, buffers, NAND SR latch, clock gate (NOR of CLK and PD) |
-| Bias | spice/bias.spice | 20 uA reference diode and pfet_01v8 mirrors into a diode inside each block, power-down switches and the clamp release |
+| Bias | spice/bias.spice | 20 uA reference diode and pfet_01v8 mirrors into a diode inside each block, power-down switches, the clamp release and the keeper that holds WAITING until RELEASE rises |
 | Top | spice/cielinkrx.spice | the blocks and estimated wire loads |
 | Two-channel top | spice/cielinkrx_dual.spice | two cielinkrx instances joined at VDD, VSS and CLK, and estimated wire loads of the shared clock |
 | Logic | rtl/cal_sar.sv | one or two channels (parameter CHANNELS): reset synchroniser, enable and power-down synchronisers for each channel, one bit counter, search from code 64, MSB first, held edges |
@@ -172,14 +172,14 @@ block has one VSS, every port is labelled on metal in its top cell, and each
 has a sign-off configuration of its own (`signoff/BLOCK.toml`) with DRC, LVS,
 extraction and one locked row on that block. The sizes below come from the
 drawn layouts, and the areas from the BLOCK.area_um2 figure of each block's
-sign-off run of commit 3b037a5.
+sign-off run of commit 9126755.
 
 | Block | Script | Size | Area |
 |---|---|---|---|
-| Core (TIA and DAC) | layout/core.py | 106.5 um by 186.1 um | 19,824 um2 |
+| Core (TIA and DAC) | layout/core.py | 106.5 um by 186.8 um | 19,899 um2 |
 | Limiter | layout/limiter.py | 57.0 um by 97.0 um | 5,526 um2 |
 | Comparator | layout/comparator.py | 31.2 um by 52.8 um | 1,646 um2 |
-| Bias | layout/bias.py | 94.0 um by 32.7 um | 3,069 um2 |
+| Bias | layout/bias.py | 119.3 um by 32.7 um | 3,897 um2 |
 
 In the core the DAC's unit array is at the bottom, the DAC's switch column
 above it and the TIA at the top, and the whole cell is mirror-symmetric about
@@ -192,19 +192,19 @@ used in each block is listed below.
 | RD and RF | layout/tia.py | each resistor as two series strips, the four strips of a pair in the order A B B A between dummy strips |
 | Tail mirror | layout/tia.py | one row of 13 cells with the diode in the middle and a dummy at each end |
 | Input clamps | layout/tia.py | one pfet with its own N ring on each side of the pair, mirrored about the centre line, drains joined to the input trunks in met3 |
-| DAC units | layout/dac_array.py | the 200 units (bits, spare, keep-alive pair, reference diode, pull-up sink and replica) in a 6 by 52 array inside a ring of 112 dummies; every group of four units is mirrored about both centre lines, and the single units sit in the two middle rows in pairs reflected through the centre |
-| Switches and cascodes | layout/dac_switches.py | each bit's switch pair in one row with the shared bit node in the middle and the two switches mirrored; the cascodes at the top edge, right under the TIA inputs, so that INP and INN are wired alike |
+| DAC units | layout/dac_array.py | the 200 units (bits, spare, keep-alive pair, reference diode and replica, and five dummies where the pull-up sink was) in a 6 by 52 array inside a ring of 112 dummies; every group of four units is mirrored about both centre lines, and the single units sit in the two middle rows in pairs reflected through the centre |
+| Switches and cascodes | layout/dac_switches.py | each bit's switch pair in one row with the shared bit node in the middle and the two switches mirrored; the cascodes at the top edge, right under the TIA inputs, so that INP and INN are wired alike; the pull-up's pfet pair and its one short sink side by side, so that the pull-up gate stays off the array |
 | Limiter tail mirror | layout/limiter.py | three rows of 21 two-finger units, every row symmetric about the centre line with the diode units in the middle row, so that both tails are common-centroid about the diode, and dummies at the row ends |
-| Limiter pairs | layout/limiter.py | each pair a cross-quad of single fingers (upper row A B, lower row B A) with a dummy finger at each row end; the two stages in line, so that OUTP and OUTN run straight up to the top edge |
+| Limiter pairs | layout/limiter.py | each pair a cross-quad of single fingers (upper row A B, lower row B A) with a dummy finger at each row end; the two stages in line, so that OUTP and OUTN run straight up to the top edge; a 4 um by 2 um nfet gate capacitor on TAIL1 beside the first pair |
 | Limiter loads | layout/limiter.py | for each stage, four strips in the order dummy, A, B, dummy |
 | Comparator bias mirror | layout/comparator.py | one row of nine two-finger units (dummy, T, T, D, T, D, T, T, dummy), symmetric about the centre line |
 | Preamp pair | layout/comparator.py | cross-quad, each row one two-finger diffusion about a shared TAIL (upper row A B, lower row B A), with a dummy finger at each row end |
 | Preamp loads | layout/comparator.py | single strips in the order dummy, A, B, dummy |
 | StrongARM latch | layout/comparator.py | mirror-symmetric about the centre line, with the tail and CLKL on the axis; the clock gate split into halves either side of it |
-| Buffers and SR latch | layout/comparator.py | mirrored column for column about the centre line, the output inverter on one side |
+| Buffers and SR latch | layout/comparator.py | mirrored column for column about the centre line, the output inverter on one side, and a 4 um by 4 um pfet gate capacitor on CLKMID in the pfet row |
 | Pfet diode and mirrors | layout/bias.py | one row of 22 single-finger units with the four diode fingers in the middle, every mirror's centroid on the diode's, and a dummy at each end |
 | Reference diode and sink | layout/bias.py | one row of six units in the order dummy, R, S, S, R, dummy |
-| Power-down and release logic | layout/bias.py | to one side of the mirror row, nfets on the VSS rail and pfets under the VDD rail |
+| Power-down and release logic | layout/bias.py | to one side of the mirror row, nfets on the VSS rail and pfets under the VDD rail, with PGATE's track between those of PD and PDB |
 
 `make layout` draws every block, runs Magic DRC, netgen LVS and extraction
 through `signoff run signoff/BLOCK.toml --only drc,lvs,pex` for each, and

@@ -95,9 +95,9 @@ ignores a CAL_EN edge while PD is high. PD rising during a search ends the
 search with CAL_DONE low and the code as it stands, so the host can tell that
 the code is not valid. A CAL_DONE that was high before PD rose stays high.
 
-PD is synchronised in two flops, while the comparator's clock gate takes it at
-once. If PD rises within the last two decisions of a search, the comparator
-stops before the logic sees PD, the last one or two bits repeat the decision
+The comparator's clock gate takes PD at once, two clock cycles before the
+logic sees it. If PD rises within the last two decisions of a search, the
+comparator stops before the logic sees PD, the last one or two bits repeat the decision
 before them, and CAL_DONE still rises with a code up to three steps from the
 search's result. A host that raises PD during a search must therefore repeat
 the search after wake-up.
