@@ -486,8 +486,11 @@ built yet, and say so.
      - dual_cal runs A's ramp during B's held search, the dual bench runs
        one channel's data beside the other's search in about 1.1 us, and the
        two-data and power-down records run outside CI in make crosstalk.
-     - make signoff's one-thread total before and after, side by side on one
-       machine (README, section on CI time).
+     - make signoff's one-thread total of commits 8dae6c1 and 1962c89, one
+       run after the other on one 8-core machine: 4146 s and 7135 s, a ratio
+       of 1.72 against the 1.4 expected. A dual_cal run costs 4.1 times a cal
+       run per simulated microsecond, because the package rings at every
+       clock edge. The README gives the cuts that were tried.
    * - D5
      - Two channels mirrored about the vertical line put all four outputs
        in the middle of the macro, out of a router's reach.
