@@ -507,6 +507,17 @@ module cal_sar_dual_bench;
     int first_b;
     int sleep_edge;
 
+    // A starts and B's edge follows one cycle later, held behind A's search
+    task automatic hold_b_behind_a(input real imbalance_a, input real imbalance_b);
+        set_loop(A, imbalance_a, 0.0, 0.0);
+        set_loop(B, imbalance_b, 0.0, 0.0);
+        raise_enable(2'b01, first);
+        plan_search(A, first, first + SEEN_EDGES);
+        step(1);
+        raise_enable(2'b10, first_b);
+        plan_search(B, first_b, first + SEEN_EDGES + HELD_START);
+    endtask
+
     initial begin
         // Power-up with B asleep, its comparator never clocked
         scenario = "B asleep since power-up";
@@ -595,13 +606,7 @@ module cal_sar_dual_bench;
         // The search ends when its only channel sleeps, and the held edge
         // starts at once
         begin_scenario("PD_A with B held");
-        set_loop(A, 19.0, 0.0, 0.0);
-        set_loop(B, -27.0, 0.0, 0.0);
-        raise_enable(2'b01, first);
-        plan_search(A, first, first + SEEN_EDGES);
-        step(1);
-        raise_enable(2'b10, first_b);
-        plan_search(B, first_b, first + SEEN_EDGES + HELD_START);
+        hold_b_behind_a(19.0, -27.0);
         step(3);
         low_phase();
         PD[A] = 1'b1;
@@ -642,13 +647,7 @@ module cal_sar_dual_bench;
 
         // A second edge of a held channel leaves it held
         begin_scenario("second edge of held B");
-        set_loop(A, 3.5, 0.0, 0.0);
-        set_loop(B, -3.5, 0.0, 0.0);
-        raise_enable(2'b01, first);
-        plan_search(A, first, first + SEEN_EDGES);
-        step(1);
-        raise_enable(2'b10, first_b);
-        plan_search(B, first_b, first + SEEN_EDGES + HELD_START);
+        hold_b_behind_a(3.5, -3.5);
         step(3);
         low_phase();
         CAL_EN[B] = 1'b0;
@@ -671,13 +670,7 @@ module cal_sar_dual_bench;
         // RST_N with B held, only CAL_EN_B high at release
         joint(2.0, -2.0, "joint search before reset");
         begin_scenario("RST_N with B held, CAL_EN_B high at release");
-        set_loop(A, -16.0, 0.0, 0.0);
-        set_loop(B, 24.0, 0.0, 0.0);
-        raise_enable(2'b01, first);
-        plan_search(A, first, first + SEEN_EDGES);
-        step(1);
-        raise_enable(2'b10, first_b);
-        plan_search(B, first_b, first + SEEN_EDGES + HELD_START);
+        hold_b_behind_a(-16.0, 24.0);
         step(5);
         reset(2'b10, first);
         set_loop(B, -39.0, 0.0, 0.0);
