@@ -538,7 +538,7 @@ The landed receiver with power-down and every block drawn was run in a clean
 clone, its netlists, layouts and waveforms were read, and held-out cases were
 run on the extracted blocks. L1 to L5 are repaired with the second channel.
 L6 to L9 were repaired with the drawn macro. L10 is recorded and needs no
-change.
+change, and L11 changes the documents alone.
 
 .. list-table::
    :header-rows: 1
@@ -573,8 +573,8 @@ change.
      - medium
      - A keeper switched by RELEASE holds WAITING high until RELEASE rises,
        and PD and PDB run apart in the drawn bias block. The excursion
-       figure now covers every net of the extracted macro and names the
-       worst.
+       figure now covers every net of the extracted macro with CLK held
+       high, and names the worst.
      - sleep excursion_mv and excursion_net at every corner: 45.8 to
        70.9 mV, the largest on the TIA's tail node at tt, in the sign-off
        run of commit 9126755. Counting every net also found three nets of
@@ -653,4 +653,11 @@ change.
        reference are ideal current sources with no junction.
      - low
      - No change. The datasheet records it.
+     - None.
+   * - L11
+     - The rail-excursion and settling rows named no clock or ramp, though a
+       running clock fails the first, and the held-search table ran to nine
+       cycles.
+     - medium
+     - Both rows name their conditions, and the table ends at eight.
      - None.

@@ -32,6 +32,7 @@ README       = "README.md"
 FIXTURE      = "bench/fixture.spice"
 CLOCK        = "bench/clock.spice"
 STARTUP      = "bench/startup.spice"
+POWERUP      = "bench/powerup.spice"
 CALIBRATION  = "bench/calibration.spice"
 LOGIC        = "rtl/cal_sar.sv"
 GDS_FOLDER   = "build/gds"
@@ -230,8 +231,10 @@ def clean_status(status):
     return re.sub(r"\s*\((\w+)\)$", r", \1", status)
 
 
-def spec_rows(config, table, values):
-    """Rows of the configuration, with signoff's table and every value."""
+def spec_rows(config, table, values, conditions=None):
+    """Rows of the configuration, with signoff's table and every value, and
+    the conditions of a bench added to the text of its rows."""
+    conditions = conditions or {}
     corners = [corner["name"] for corner in config.get("corner", [])]
     typical = [corner["name"] for corner in config.get("corner", [])
                if corner.get("process") == "tt"]
@@ -249,7 +252,11 @@ def spec_rows(config, table, values):
         sense = "max" if "max" in spec else "min" if "min" in spec else "none"
         # A mismatch row runs its samples at the typical corner only.
         held = spec.get("corners", typical if "samples" in spec else corners)
-        row = Row(spec["name"], spec["about"], spec["figure"].split(".")[0],
+        bench = spec["figure"].split(".")[0]
+        about = spec["about"]
+        if bench in conditions:
+            about = f"{about} ({conditions[bench]})"
+        row = Row(spec["name"], about, bench,
                   spec["figure"], spec.get("unit", ""), line["Limit"],
                   line["Worst"], line["Where"], clean_status(line["Status"]),
                   held, sense)
@@ -457,7 +464,8 @@ def row_results(rows, corners, suffix=""):
     return body
 
 
-def block_section(name, block_run, block_config, receiver_report, corners):
+def block_section(name, block_run, block_config, receiver_report, corners,
+                  conditions=None):
     """Checks and rows of a drawn block's own sign-off run."""
     report = read_report(block_run)
     area = report.get("figures", {}).get(f"{name}.area_um2")
@@ -487,7 +495,7 @@ def block_section(name, block_run, block_config, receiver_report, corners):
     else:
         spec = Path(block_run) / "spec"
         rows = spec_rows(block_config, read_table(spec / "table.md"),
-                         read_values(spec / "values.csv"))
+                         read_values(spec / "values.csv"), conditions)
         body += row_results(rows, corners, f", {name} extracted")
     return " ".join(intro), table_lines(["Check", "Result"], body), rows
 
@@ -714,6 +722,19 @@ def bench_conditions(root=Path(".")):
         clock_edge       = spice_number(parameter(clock, "clock_edge", CLOCK)),
         enable_delay     = enable,
     )
+
+
+# The locked rows of the powerup bench name neither its ramp nor its clock.
+def powerup_conditions(root=Path(".")):
+    deck = read_text(root / POWERUP, "powerup bench")
+    ramp = re.fullmatch(r"pwl\(0\s+0\s+(\S+)\s+\{vdd\}\)",
+                        " ".join(element(deck, "vdd", POWERUP)[4:]), re.I)
+    if not ramp:
+        raise DatasheetError(f"{POWERUP}: vdd is not one ramp from zero")
+    if [word.upper() for word in element(deck, "rclock", POWERUP)[:2]] != ["VDD", "CLK"]:
+        raise DatasheetError(f"{POWERUP}: CLK is not held at VDD")
+    return {"powerup": f"{engineering(spice_number(ramp.group(1)), 's')} ramp, "
+                       "CLK held high"}
 
 
 def conditions_table(bench):
@@ -1073,14 +1094,15 @@ def block_config(args, name):
     return f"signoff/{name}.toml"
 
 
-def blocks_section(args, receiver_report, corners, commit, folder):
+def blocks_section(args, receiver_report, corners, commit, folder,
+                   conditions=None):
     """A subsection of each drawn block, with its layout plot."""
     parts, rows = [], []
     layouts = layout_plots(args.blocks, args.gds, folder, commit)
     for index, name in enumerate(args.blocks, start=1):
         intro, table, block_rows = block_section(
             name, block_run(args, name), load_config(block_config(args, name)),
-            receiver_report, corners)
+            receiver_report, corners, conditions)
         rows += block_rows
         figure_line = layouts[index - 1].replace("](doc/", "](")
         parts.append(f"#### 8.2.{index} {BLOCKS[name][0]}"
@@ -1220,14 +1242,15 @@ def generate(args):
     config = load_config(args.config)
     corners = [corner["name"] for corner in config["corner"]]
     spec = run / "spec"
+    conditions = powerup_conditions(root)
     rows = spec_rows(config, read_table(spec / "table.md"),
-                     read_values(spec / "values.csv"))
+                     read_values(spec / "values.csv"), conditions)
     labels = signoff_labels(spec / "values.csv")
     receiver_report = read_report(run)
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     blocks_text, block_rows, layouts = blocks_section(
-        args, receiver_report, corners, commit, out.parent)
+        args, receiver_report, corners, commit, out.parent, conditions)
     macros_text, macro_rows, macro_layouts = macros_section(
         args, commit, out.parent, corners)
     record = read_record(args.imbalance)

@@ -85,6 +85,34 @@ def test_table_must_match_configuration():
         datasheet.spec_rows(config, table[:-1], values)
 
 
+def test_bench_conditions_follow_the_row_text():
+    config = datasheet.load_config("tests/cases/datasheet_config.toml", ROOT)
+    table = datasheet.read_table(CASES / "datasheet_table.md")
+    values = datasheet.read_values(CASES / "datasheet_values.csv")
+    rows = datasheet.spec_rows(config, table, values, {"tia_ac": "CLK held high"})
+    abouts = [row.about for row in rows if row.bench == "tia_ac"]
+    assert abouts and all(about.endswith(" (CLK held high)") for about in abouts)
+    assert all(row.about == line["Row"] for row, line in zip(rows, table)
+               if row.bench != "tia_ac")
+
+
+def test_powerup_conditions_come_from_its_deck():
+    assert datasheet.powerup_conditions(ROOT) == {"powerup": "1 us ramp, CLK held high"}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("rclock   VDD CLK 50", "rclock   CLKSOURCE CLK 50", "CLK"),
+    ("pwl(0 0 1u {vdd})", "", "ramp"),
+])
+def test_powerup_deck_without_its_conditions_fails(tmp_path, old, new, message):
+    deck = (ROOT / datasheet.POWERUP).read_text()
+    assert old in deck
+    (tmp_path / "bench").mkdir()
+    (tmp_path / datasheet.POWERUP).write_text(deck.replace(old, new))
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.powerup_conditions(tmp_path)
+
+
 def test_status_loses_netlist_label():
     assert datasheet.clean_status("met on the schematic") == "met"
     assert (datasheet.clean_status("measured on the schematic (stretch)")

@@ -60,6 +60,12 @@ loads listed below.
 
 {{conditions}}
 
+The powerup and sleep benches hold CLK high through 50 Ohm instead, so that
+the operating points that they start from and settle to are steady ones. The
+small-signal benches of the receiver, tia_ac, tia_noise and tia_loop, also
+hold CLK high, and the two-channel bandwidth bench, dual_ac, holds it at the
+clock source's low level.
+
 ## 5 Start-up and calibration
 
 The search must run with both photodiodes at their mean photocurrent, with no
@@ -67,7 +73,9 @@ data and no idle level, from the rising edge of CAL_EN until CAL_DONE rises.
 Any light difference present during the search is cancelled as if it were
 offset. CAL_EN must rise no earlier than {{enable_delay_us}} us after VDD is in
 range with IREF present, so that every block has settled before the first
-decision.
+decision. The settling row of section 8.1 counts from the end of the powerup
+bench's supply ramp, and its text names that ramp and the held clock. A faster
+ramp settles later.
 
 RST_N resets the logic at once and releases it through two flops, and the code
 returns to {{code_middle}}. A rising edge of CAL_EN, synchronised in two flops,
@@ -125,6 +133,11 @@ junction, lift the inputs and IREF above VDD while VDD is still near zero. A
 real photodiode holds its anode at its open-circuit voltage, so this belongs
 to the bench and not to the macro.
 
+While the macro is awake and CLK runs, in operation with data too, the
+comparator's preamplifier outputs pass VDD after each rising edge of CLK by
+more than the row's 100 mV, so the rail-excursion row below, taken with CLK
+held high, fails whenever the clock runs.
+
 {{power_down}}
 
 ## 7 Second channel
@@ -166,7 +179,8 @@ the two-channel logic bench checks them.
 |---|---|
 | alone, or joint with the other channel | 10 |
 | held, edge one cycle after the other channel's | 17 |
-| held, edge d cycles after the other channel's (d from 1 to 9) | 18 - d |
+| held, edge d cycles after the other channel's (d from 1 to 8) | 18 - d |
+| edge nine or more cycles after the other channel's, a search of its own | 10 |
 
 PD rising during a channel's search drops that channel from the search with
 its code held and CAL_DONE low, and the other channel finishes. A held edge of
