@@ -105,7 +105,7 @@ release_taken_from_pd, which opens them at once, puts the inputs 358 mV to
 <!-- results: written by make datasheet -->
 
 The table below is written by `make datasheet` from the sign-off run of commit
-851cf27, which ran `signoff run signoff/cielinkrx.toml`, `signoff run
+a526ecc, which ran `signoff run signoff/cielinkrx.toml`, `signoff run
 signoff/core.toml`, `signoff run signoff/limiter.toml`, `signoff run
 signoff/comparator.toml`, `signoff run signoff/bias.toml`, `signoff run
 signoff/macro.toml` and `signoff run signoff/macro_dual.toml`. In 77 of the 81
@@ -127,7 +127,7 @@ gives every corner's value.
 | TIA peaking | at most 1 dB | 0 dB | every corner | tia_ac |
 | Input-referred noise to 300 MHz, estimated from .noise | at most 250 nA | 66.41 nA | ss_hot | tia_noise |
 | Phase margin of the TIA feedback loop | at least 45 deg | 80.14 deg | ss_cold | tia_loop |
-| Operating point settled after the supply ramp | at most 1000 ns | 223 ns | ss_cold | powerup |
+| Operating point settled after the supply ramp (1 us ramp, CLK held high) | at most 1000 ns | 223 ns | ss_cold | powerup |
 | Input-referred offset after calibration | at most 2 uA | 0.6179 uA | ss_hot imbalance_ua=8.0 | cal |
 | Input-referred offset after calibration, mismatch run | at most 2 uA | 0.6766 uA | tt imbalance_ua=-8.0 sample 4 | cal |
 | Input-referred offset before calibration, reported only | no limit (stretch) | 8.322 uA | ss_cold | cal |
@@ -153,21 +153,21 @@ gives every corner's value.
 | Input-referred offset after a search 1 us after power-up | at most 2 uA | 0.6179 uA | ss_hot | startup |
 | Current into the VDD pin in power-down, with CLK running, IREF on and the light off | at most 1 uA | -0.0006067 uA | tt | sleep_current |
 | Current into the VDD pin in power-down at 105 C at every process corner, for the leakage | no limit (stretch) | 1.321 uA | ff_cold | sleep_current |
-| Largest excursion beyond either rail through power-down entry, power-down and wake-up, with the light on | at most 100 mV | 76.22 mV | ss_cold | sleep |
+| Largest excursion beyond either rail through power-down entry, power-down and wake-up, with the light on and CLK held high | at most 100 mV | 76.22 mV | ss_cold | sleep |
 | Every block output settled after PD falls | at most 1000 ns | 700.2 ns | ss_hot | sleep |
 | Input-referred offset 1 us after wake-up, with the code held through power-down | at most 2 uA | 0.6183 uA | ss_hot imbalance_ua=8.0 | wake_cal |
 | Coupling into a resting channel at its decisions, referred to its input, beside the other channel's data | at most 0.5 uA | 0.003263 uA | ff_cold | dual |
 | TIA -3 dB bandwidth with the drawn and extracted core | at least 175 MHz | 232.1 MHz | ss_hot | tia_ac |
 | Differential eye at the limiter output, eye centre, with the drawn and extracted limiter | at least 300 mV | 698.2 mV | ff_cold | prbs |
 | Input-referred offset after calibration, with the drawn and extracted comparator | at most 2 uA | 0.576 uA | tt imbalance_ua=-8.0 | cal |
-| Operating point settled after the supply ramp, with the drawn and extracted bias | at most 1000 ns | 201 ns | ss_hot | powerup |
+| Operating point settled after the supply ramp, with the drawn and extracted bias (1 us ramp, CLK held high) | at most 1000 ns | 201 ns | ss_hot | powerup |
 | TIA -3 dB bandwidth with the whole macro drawn and extracted | at least 175 MHz | 237.1 MHz | ss_hot | tia_ac |
 | TIA -3 dB bandwidth, lower of the two channels, with the two-channel macro drawn and extracted | at least 175 MHz | 237 MHz | ss_hot | dual_ac |
 
 ![Eye](doc/datasheet_eye.png)
 
 *Eye at the limiter output at ff_cold, the corner of the smallest eye, whole
-macro extracted, from the sign-off run of commit 851cf27.*
+macro extracted, from the sign-off run of commit a526ecc.*
 
 <!-- end of results -->
 
@@ -248,32 +248,32 @@ it reads, with their captions.
 ![cielinkrx layout](doc/cielinkrx_layout.png)
 
 *Receiver macro, 225.2 um by 193.4 um, drawn layout, from the GDS of the
-sign-off run of commit 851cf27.*
+sign-off run of commit a526ecc.*
 
 ![cielinkrx_dual layout](doc/cielinkrx_dual_layout.png)
 
 *Two-channel macro, 225.2 um by 386.9 um, drawn layout, from the GDS of the
-sign-off run of commit 851cf27.*
+sign-off run of commit a526ecc.*
 
 ![core layout](doc/core_layout.png)
 
 *Core (TIA and DAC), 106.5 um by 189.4 um, drawn layout, from the GDS of the
-sign-off run of commit 851cf27.*
+sign-off run of commit a526ecc.*
 
 ![limiter layout](doc/limiter_layout.png)
 
 *Limiter, 57.0 um by 97.0 um, drawn layout, from the GDS of the sign-off run of
-commit 851cf27.*
+commit a526ecc.*
 
 ![comparator layout](doc/comparator_layout.png)
 
 *Comparator, 31.2 um by 52.8 um, drawn layout, from the GDS of the sign-off run
-of commit 851cf27.*
+of commit a526ecc.*
 
 ![bias layout](doc/bias_layout.png)
 
 *Bias block, 119.3 um by 32.7 um, drawn layout, from the GDS of the sign-off
-run of commit 851cf27.*
+run of commit a526ecc.*
 
 <!-- end of layout plots -->
 
