@@ -689,6 +689,15 @@ class Bench:
     enable_delay:      float
 
 
+def supply_ramp_end(text, source):
+    """Time at which a deck's vdd source reaches {vdd}."""
+    ramp = " ".join(element(text, "vdd", source))
+    ramp_end = re.findall(r"([\d.]+[a-z]*)\s+\{vdd\}", ramp)
+    if not ramp_end:
+        raise DatasheetError(f"{source}: the supply ramp has no end point")
+    return spice_number(ramp_end[-1])
+
+
 def bench_conditions(root=Path(".")):
     fixture = read_text(root / FIXTURE, "fixture")
     clock = read_text(root / CLOCK, "clock")
@@ -700,12 +709,8 @@ def bench_conditions(root=Path(".")):
                       calibration, re.I)
     if not found:
         raise DatasheetError(f"{CALIBRATION} has no enable_rise after begin")
-    ramp = element(startup, "vdd", STARTUP)
-    ramp_end = re.findall(r"([\d.]+[a-z]*)\s+\{vdd\}", " ".join(ramp))
-    if not ramp_end:
-        raise DatasheetError(f"{STARTUP}: the supply ramp has no end point")
     enable = (spice_number(parameter(startup, "begin", STARTUP))
-              + spice_number(found.group(1)) - spice_number(ramp_end[-1]))
+              + spice_number(found.group(1)) - supply_ramp_end(startup, STARTUP))
 
     pulse = " ".join(element(clock, "vclock", CLOCK))
     period = re.search(r"pulse\((.*)\)", pulse, re.I)
@@ -727,13 +732,10 @@ def bench_conditions(root=Path(".")):
 # The locked rows of the powerup bench name neither its ramp nor its clock.
 def powerup_conditions(root=Path(".")):
     deck = read_text(root / POWERUP, "powerup bench")
-    ramp = re.fullmatch(r"pwl\(0\s+0\s+(\S+)\s+\{vdd\}\)",
-                        " ".join(element(deck, "vdd", POWERUP)[4:]), re.I)
-    if not ramp:
-        raise DatasheetError(f"{POWERUP}: vdd is not one ramp from zero")
+    ramp = supply_ramp_end(deck, POWERUP)
     if [word.upper() for word in element(deck, "rclock", POWERUP)[:2]] != ["VDD", "CLK"]:
         raise DatasheetError(f"{POWERUP}: CLK is not held at VDD")
-    return {"powerup": f"{engineering(spice_number(ramp.group(1)), 's')} ramp, "
+    return {"powerup": f"{engineering(ramp, 's')} ramp, "
                        "CLK held high"}
 
 
